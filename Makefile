@@ -1,0 +1,35 @@
+PYTHON   ?= /usr/bin/python3
+VENV     := build/venv
+CONFIG   := signoff/palwell.toml
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: filter test unit signoff sizing plots clean
+
+# whole filter at the typical corner: the 1 kHz / 20 kHz response and the trimmed corner
+filter: $(VENV)/done
+	signoff sim $(CONFIG) response trim --corner typical
+
+# own tests, then the whole sign-off, then what stays open
+test: unit
+	signoff run $(CONFIG); status=$$?; echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+unit: $(VENV)/done
+	python3 -m pytest -q tests
+
+signoff: $(VENV)/done
+	signoff run $(CONFIG)
+
+sizing: $(VENV)/done
+	python3 sizing/gmid.py --process tt --temp 27
+
+plots: $(VENV)/done
+	$(VENV)/bin/pip install -q matplotlib
+	python3 doc/plots.py
+
+$(VENV)/done:
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q pytest numpy
+	touch $@
+
+clean:
+	rm -rf build

@@ -1,0 +1,254 @@
+#!/usr/bin/env python3
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+# pair sources of palwell_gm and the two wells of each pair
+PAIR_WELLS = {"sp2": ("w2p", "w2n"), "sp1": ("w1p", "w1n"), "s0": ("w0", "w0"), "sm1": ("w1n", "w1p"), "sm2": ("w2n", "w2p")}
+
+
+class MeasureError(Exception):
+    pass
+
+
+# TABLES
+
+def read_table(path):
+    """{column name: array} of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such table")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: fewer than two rows")
+    names = lines[0].split()
+    try:
+        rows = np.array([[float(word) for word in line.split()] for line in lines[1:]])
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable number ({error})") from None
+    if rows.ndim != 2 or rows.shape[1] != len(names):
+        raise MeasureError(f"{path}: rows do not match the header {names}")
+    if not np.all(np.isfinite(rows)):
+        raise MeasureError(f"{path}: a value is not finite")
+    return {name.lower(): rows[:, index] for index, name in enumerate(names)}
+
+
+def column(table, name):
+    for key, values in table.items():
+        if key == name or key.endswith(f".{name}") or key == f"v({name})" or key.endswith(f".{name})"):
+            return values
+    raise MeasureError(f"no column {name} among {sorted(table)}")
+
+
+# TRANSCONDUCTOR
+
+def linear_range(vdiff, current, band=0.1):
+    """Smaller side, in V, of the input range about zero where gm stays within band of its peak."""
+    order = np.argsort(vdiff)
+    vdiff, current = np.asarray(vdiff, float)[order], np.asarray(current, float)[order]
+    if len(vdiff) < 5 or vdiff[0] >= 0 or vdiff[-1] <= 0:
+        raise MeasureError("the sweep must cross zero with at least five points")
+    gm = np.gradient(current, vdiff)
+    peak = gm.max()
+    if peak <= 0:
+        raise MeasureError("gm is nowhere positive: output sign or connection is wrong")
+    floor = (1 - band) * peak
+    centre = int(np.argmin(np.abs(vdiff)))
+    if gm[centre] < floor:
+        return 0.0
+    sides = []
+    for step in (-1, 1):
+        index = centre
+        while 0 <= index + step < len(vdiff) and gm[index + step] >= floor:
+            index += step
+        if index + step < 0 or index + step >= len(vdiff):
+            raise MeasureError("gm stays within the band up to the end of the sweep: widen the sweep")
+        inside, outside = index, index + step
+        share = (gm[inside] - floor) / (gm[inside] - gm[outside])
+        edge = vdiff[inside] + share * (vdiff[outside] - vdiff[inside])
+        sides.append(abs(edge))
+    return min(sides)
+
+
+# SPECTRA
+
+def tone(time, signal, frequency, span):
+    """Amplitude of one tone over the last span seconds of a record, which must hold whole periods of it."""
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    cycles = frequency * span
+    if cycles < 0.999 or abs(cycles - round(cycles)) > 1e-6:
+        raise MeasureError(f"a window of {span:.4g} s holds {cycles:.4g} periods of {frequency:.4g} Hz, not a whole number")
+    if time[-1] - time[0] < span * (1 - 1e-9):
+        raise MeasureError(f"the record is {time[-1] - time[0]:.3g} s long, shorter than the {span:.3g} s window")
+    points = max(4096, int(64 * cycles))
+    grid = time[-1] - span + span * np.arange(points) / points
+    values = np.interp(grid, time, signal)
+    phase = 2 * np.pi * frequency * (grid - grid[0])
+    return 2 * abs(np.mean(values * np.exp(-1j * phase)))
+
+
+def thd_dbc(time, signal, frequency, periods, harmonics=9):
+    """Harmonics 2 to 9 against the fundamental, over the last whole periods."""
+    span = periods / frequency
+    fundamental = tone(time, signal, frequency, span)
+    if fundamental <= 0:
+        raise MeasureError("no fundamental")
+    rest = math.sqrt(sum(tone(time, signal, k * frequency, span) ** 2 for k in range(2, harmonics + 1)))
+    return 20 * math.log10(max(rest, 1e-30) / fundamental)
+
+
+def rejection_db(time, source, output, low, high, periods):
+    """Gain at the low tone over gain at the high tone, in dB, over whole periods of the low tone."""
+    span = periods / low
+    gains = [tone(time, output, f, span) / tone(time, source, f, span) for f in (low, high)]
+    return 20 * math.log10(gains[0] / gains[1])
+
+
+# WELLS
+
+def well_margin(table):
+    """Least well-minus-source voltage of any pair device, over every transconductor and sample."""
+    margins = []
+    for key in table:
+        name = key.strip("v()").split(".")
+        if len(name) < 2 or name[-1] not in PAIR_WELLS:
+            continue
+        source = table[key]
+        for well in PAIR_WELLS[name[-1]]:
+            margins.append(np.min(column(table, well) - source))
+    if not margins:
+        raise MeasureError("the table holds no pair source")
+    return min(margins)
+
+
+# STEPS
+
+def overshoot_pct(time, signal, start):
+    """Overshoot past the final value as a share of the step, for a step up or down at start."""
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    before = signal[time < start]
+    if len(before) < 2:
+        raise MeasureError("no record before the step")
+    initial = before[-1]
+    final = np.mean(signal[time >= time[-1] - 0.05 * (time[-1] - start)])
+    step = final - initial
+    if abs(step) < 1e-9 or abs(step) < 1e-3 * np.ptp(signal):
+        raise MeasureError("the output did not step")
+    after = signal[time >= start]
+    return max(0.0, (np.max(after * np.sign(step)) - final * np.sign(step)) / abs(step) * 100)
+
+
+def ring_back_pct(time, signal, start):
+    """Swing past the settled value after the first excursion from it, as a share of that excursion."""
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    if not np.any(time < start):
+        raise MeasureError("no record before the step")
+    final = np.mean(signal[time >= time[-1] - 0.05 * (time[-1] - start)])
+    after = signal[time >= start] - final
+    peak = int(np.argmax(np.abs(after)))
+    excursion = after[peak]
+    if abs(excursion) < 1e-9:
+        raise MeasureError("the signal did not move")
+    sign = np.sign(excursion)
+    crossed = np.nonzero(after[peak:] * sign <= 0)[0]
+    if not len(crossed):
+        return 0.0
+    return max(0.0, -np.min(after[peak + crossed[0]:] * sign)) / abs(excursion) * 100
+
+
+# FREQUENCY RESPONSE
+
+def corner_hz(frequency, magnitude):
+    """-3 dB frequency against the gain at the lowest frequency, interpolated in log frequency."""
+    order = np.argsort(frequency)
+    frequency, magnitude = np.asarray(frequency, float)[order], np.asarray(magnitude, float)[order]
+    if frequency[0] <= 0 or magnitude[0] <= 0:
+        raise MeasureError("frequency and gain must be positive")
+    level = 20 * np.log10(np.maximum(magnitude, 1e-30) / magnitude[0])
+    below = np.nonzero(level <= -3.0103)[0]
+    if not len(below) or below[0] == 0:
+        raise MeasureError("the response never falls 3 dB inside the sweep")
+    index = below[0]
+    share = (level[index - 1] + 3.0103) / (level[index - 1] - level[index])
+    logs = np.log10(frequency[index - 1:index + 1])
+    return 10 ** (logs[0] + share * (logs[1] - logs[0]))
+
+
+def worst_error_pct(frequencies, target):
+    """Largest absolute deviation from target, in percent."""
+    if not len(frequencies):
+        raise MeasureError("no frequency to judge")
+    return max(abs(value / target - 1) * 100 for value in frequencies)
+
+
+def nearest_code(codes, corners, target):
+    """The code whose corner lies nearest the target; the lower code on a tie."""
+    if len(codes) != len(corners) or not len(codes):
+        raise MeasureError("codes and corners differ in number")
+    return min(zip(codes, corners), key=lambda pair: (abs(pair[1] - target), pair[0]))[0]
+
+
+# TRIM DAC
+
+def dac_figures(codes, tail, quarter_tail, ratio=5 / 12):
+    """Figures of the tail-current DAC from the VBT and VBQ tail currents at every code."""
+    codes = [int(code) for code in codes]
+    if sorted(codes) != list(range(32)):
+        raise MeasureError("the DAC table must hold each code 0 to 31 once")
+    tail = dict(zip(codes, np.asarray(tail, float)))
+    quarter = dict(zip(codes, np.asarray(quarter_tail, float)))
+    if min(tail.values()) <= 0 or min(quarter.values()) <= 0:
+        raise MeasureError("a tail current is not positive")
+    weights, steps = [], []
+    for line in (tail, quarter):
+        step = (line[31] - line[0]) / 31
+        if step <= 0:
+            raise MeasureError("the DAC does not rise from code 0 to code 31")
+        weights += [abs((line[1 << bit] - line[0]) / ((1 << bit) * step) - 1) * 100 for bit in range(5)]
+        steps += [(line[code + 1] - line[code]) / step for code in range(31)]
+    return {
+        "dac_low_ratio": tail[0] / tail[16],
+        "dac_high_ratio": tail[31] / tail[16],
+        "dac_weight_error_pct": max(weights),
+        "dac_step_min_lsb": min(steps),
+        "dac_ratio_error_pct": max(abs(quarter[code] / tail[code] / ratio - 1) * 100 for code in range(32)),
+    }
+
+
+# COMMAND LINE
+
+def main(argv):
+    if len(argv) < 3:
+        raise MeasureError("usage: measure.py KIND TABLE [options]")
+    kind, table = argv[1], read_table(argv[2])
+    if kind == "linear-range":
+        print(f"linear_range_mv = {linear_range(column(table, 'v-sweep'), column(table, 'iout')) * 1e3:.2f}")
+    elif kind == "thd":
+        time, out = column(table, "time"), column(table, "vout")
+        print(f"thd_dbc = {thd_dbc(time, out, 1e3, 2):.2f}")
+        print(f"well_margin_mv = {well_margin(table) * 1e3:.1f}")
+    elif kind == "well":
+        print(f"well_margin_mv = {well_margin(table) * 1e3:.1f}")
+    elif kind == "response":
+        time = column(table, "time")
+        print(f"rejection_db = {rejection_db(time, column(table, 'vin'), column(table, 'vout'), 1e3, 20e3, 2):.2f}")
+    elif kind == "step":
+        print(f"overshoot_pct = {overshoot_pct(column(table, 'time'), column(table, 'vout'), float(argv[3])):.2f}")
+    elif kind == "servo":
+        spacing = column(table, "w1p") - column(table, "w1n")
+        print(f"overshoot_pct = {ring_back_pct(column(table, 'time'), spacing, float(argv[3])):.2f}")
+    elif kind == "dac":
+        figures = dac_figures(column(table, "code"), column(table, "itail"), column(table, "iquarter"))
+        for name, value in figures.items():
+            print(f"{name} = {value:.4f}")
+    else:
+        raise MeasureError(f"unknown figure kind {kind}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except MeasureError as error:
+        sys.exit(f"measure.py: {error}")

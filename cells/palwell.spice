@@ -1,0 +1,33 @@
+* palwell
+.subckt palwell VIN VOUT IBIAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS
+
+* BIAS AND TRIM
+xbias   IBIAS VBN VBF VDD VSS palwell_bias
+xtrim   VBN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VBT VBQ VDD VSS palwell_trim
+
+* WELL BIAS
+xladder OUTF VBN VLG W2P W1P W0 W1N W2N VBF VDD VSS palwell_ladder
+xservo  OUTF W1P W1N VLG VBT VDD VSS palwell_servo
+
+* BIQUAD
+xgm1    VIN  OUTF V1   VBT W2P W1P W0 W1N W2N VDD VSS palwell_gm
+xgm2    V1   OUTF OUTF VBT W2P W1P W0 W1N W2N VDD VSS palwell_gm
+xgm3    OUTF V1   V1   VBQ W2P W1P W0 W1N W2N VDD VSS palwell_gm
+* 5 pF each at 1.5 fF/um2, top plate on the signal
+xc1     V1   VSS cap_cmim w=57.7u l=57.7u
+xc2     OUTF VSS cap_cmim w=57.7u l=57.7u
+
+* OUTPUT
+xfollow OUTF VOUT VBF VDD VSS palwell_follower
+
+* WIRES
+* signal and bias routes, and on each tap the NWell-to-substrate junctions of the wells it feeds (16 fF a pair well)
+cwv1  V1   VSS 30f
+cwof  OUTF VSS 40f
+cwvbt VBT  VSS 30f
+cww2p W2P  VSS 120f
+cww1p W1P  VSS 190f
+cww0  W0   VSS 120f
+cww1n W1N  VSS 140f
+cww2n W2N  VSS 120f
+.ends palwell

@@ -1,0 +1,41 @@
+* palwell_servo
+.subckt palwell_servo IN W1P W1N VLG VBT VDD VSS
+
+* REPLICA TAIL
+* copy of a pair tail, so each replica device runs at a pair device's current at every trim code
+XTA   VDD VBT TA  VDD sg13_hv_pmos w=0.5u l=10u ng=1
+XTB   TA  VBT TB  VDD sg13_hv_pmos w=0.5u l=10u ng=1
+XTC   TB  VBT TC  VDD sg13_hv_pmos w=0.5u l=10u ng=1
+XTD   TC  VBT TD  VDD sg13_hv_pmos w=0.5u l=10u ng=1
+XTE   TD  VBT TE  VDD sg13_hv_pmos w=0.5u l=10u ng=1
+XTF   TE  VBT TF  VDD sg13_hv_pmos w=0.5u l=10u ng=1
+XTG   TF  VBT TG  VDD sg13_hv_pmos w=0.5u l=10u ng=1
+XTH   TG  VBT SR  VDD sg13_hv_pmos w=0.5u l=10u ng=1
+
+* REPLICA PAIR
+* 20 units in W1P against 1 in W1N: in gm_dc the linear range rises with the ratio from 17 to 23 at all three
+* corners, by 2 to 3 mV a unit, while gm falls about 1.5 % a unit; 20 is the top of the planned 15 to 20
+* W/L 0.25 as in the pairs, at 4 um long to keep the gate-to-well load on W1P small
+XRW   VLG IN SR W1P sg13_hv_pmos w=20u l=4u ng=20
+XRU   DU  IN SR W1N sg13_hv_pmos w=1u l=4u ng=1
+
+* MIRROR
+* 4 x 1/10 um at 4.5 nA; diode on the unit side, so VLG rises when the spacing is too small
+XNDA  DU  DU  NDA VSS sg13_hv_nmos w=1u l=10u ng=1
+XNDB  NDA DU  NDB VSS sg13_hv_nmos w=1u l=10u ng=1
+XNDC  NDB DU  NDC VSS sg13_hv_nmos w=1u l=10u ng=1
+XNDD  NDC DU  VSS VSS sg13_hv_nmos w=1u l=10u ng=1
+XNOA  VLG DU  NOA VSS sg13_hv_nmos w=1u l=10u ng=1
+XNOB  NOA DU  NOB VSS sg13_hv_nmos w=1u l=10u ng=1
+XNOC  NOB DU  NOC VSS sg13_hv_nmos w=1u l=10u ng=1
+XNOD  NOC DU  VSS VSS sg13_hv_nmos w=1u l=10u ng=1
+
+* COMPENSATION
+* 2 pF dominant pole on VLG; the servo bench settles a 10 % IBIAS step in about 0.3 ms with no ring-back
+XCC   VLG VSS cap_cmim w=36.5u l=36.5u
+
+* WIRES
+CWSR  SR  VSS 5f
+CWDU  DU  VSS 5f
+CWLG  VLG VSS 10f
+.ends palwell_servo

@@ -1,0 +1,98 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by reviewers who had no part in it and who worked concrete
+cases by hand. Findings R1 to R11 come from the first round and its recheck of the well bias. S1 and S2 come
+from a second reading of the plan and the specification. Each row names the failing case, how bad it was, what
+was changed, and the row or run of this project that now covers it. A row marked *pending* is covered by work
+that is not built yet and stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Ladder resting on a diode puts W2N near 0.7 V while the pair sources sit at 1.6 to 1.9 V, so every
+       source-well junction is forward-biased at any corner with VIN = 1.0 V.
+     - fatal
+     - Ladder foot is a pMOS follower with its well on its source, plus a base rhigh segment.
+     - ``well_bias`` and ``well_bias_hf`` at every corner.
+   * - R2
+     - A ladder driven by a current times rhigh tracks only UT. At fast_hot the spacing passes 1.6 pair widths
+       and the linear range falls to about 50 mV.
+     - fatal
+     - Back-gate replica servo (wide device in W1P, unit device in W1N, shared gate and tail) forces the
+       spacing from the pairs' own n.
+     - ``linear_range`` and ``servo_stability`` at every corner, power-up in ``response``.
+   * - R3
+     - A ground-referenced ladder level drifts with temperature and sheet resistance: -30 to -80 mV of
+       junction margin at ss, 0 C, 3.0 V with rhigh bcs.
+     - serious
+     - Foot follows OUTF, so the margin is |Vgs_f| - |Vgs_p| + I_L R_base at every input level.
+     - ``well_bias`` at every corner. The crossing runs (ss 0 C bcs, ss 70 C 3.0 V wcs) are *pending*.
+   * - R4
+     - Five weak-inversion pairs give at most 147 mV of linear range at 0 C with n = 1.36.
+     - serious
+     - Pairs at IC 0.15 to 0.3 (W/L 0.25 at 4.5 nA), which widens each pair's transfer.
+     - ``linear_range`` at every corner. The tt 0 C crossing run is *pending*.
+   * - R5
+     - The untrimmed spread needs x1.39 to x1.44 of tail current at slow_cold, beyond the DAC's x1.25.
+     - serious
+     - Servo removes the spacing term, gm target includes node capacitance, IBIAS from a 1 GOhm source.
+     - ``corner_supply`` and ``corner_untrimmed`` at every corner, ``function_typical``.
+   * - R6
+     - A model on DC gm and bare 5 pF sits 4.5 to 5.3 % above the transistors.
+     - serious
+     - Model takes input, output and gate-to-well capacitance and the mirror pole from block runs.
+     - ``model_corner``, *pending* with the model.
+   * - R7
+     - Single 0.3/10 um mirror and tail devices sit at IC 0.7 to 1.9 and give about 12 mV of offset sigma.
+     - moderate
+     - Mirror and tails as series stacks of 10 um segments, each its own instance.
+     - ``offset`` (30 samples).
+   * - R8
+     - A servo output below 1.5 V cannot bias a top pMOS whose drain is at W2P, which then sits in triode.
+     - serious
+     - VLG drives an nMOS whose current, with a copy of IBIAS, flows in a pMOS diode mirrored into W2P.
+     - ``servo_stability``, ``linear_range`` at every corner. The ss 70 C 3.0 V wcs crossing run is *pending*.
+   * - R9
+     - Wells that follow VIN couple the input into V1 and OUTF through gate-to-well capacitance, with zeros
+       near 30 to 43 kHz.
+     - serious
+     - Foot and replica gates follow OUTF, so the OUTF gates are bootstrapped.
+     - ``function_typical``, ``function``, ``well_bias``; the model part is *pending*.
+   * - R10
+     - With the ladder current set by the servo alone, a 10 % IBIAS step moves the spacing by about 1.5 mV,
+       the size of the solver's error.
+     - serious
+     - Ladder's nominal current is half a copy of IBIAS, so the step is a real disturbance.
+     - ``servo_stability``.
+   * - R11
+     - The replica balance is not ln(ratio) nUT in moderate inversion, and an untrimmed replica tail drifts
+       against the pairs over the trim range.
+     - moderate
+     - Unit replica device at a pair device's current, replica tail a pair tail on VBT, ratio chosen in
+       the gm_dc bench.
+     - ``linear_range`` at every corner. Codes 0 and 31 are *pending* as a recorded run.
+   * - S1
+     - At 300 mVpp near 5 to 6.4 kHz, VIN - OUTF reaches about 190 mV. In gm1's pair -2 the VIN device sits
+       in W2N and carries most of the current, so the pair source rises against the lowest well. With the
+       budget's 100 mV static margin that junction goes forward, and the 1 kHz run does not see it.
+     - serious
+     - The foot follower and base segment give a 1 kHz margin near 330 mV at typical and 260 mV at
+       slow_cold, which leaves room for the high-frequency swing. The 3.0 V ceiling is checked by the trim
+       bench's supply and temperature runs.
+     - Project row ``well_bias_hf`` (300 mVpp at 6.4 kHz) at every corner.
+   * - S2
+     - A DAC with two branches swapped still contains all 32 currents, so the code search finds a code that
+       meets the corner rows and the mid-code rows are unchanged. A wrong weight on the VBQ side alone
+       changes Q at some codes.
+     - moderate
+     - Operating-point sweep of all 32 codes through real transconductor tails on VBT and VBQ.
+     - Project rows ``trim_low_end``, ``trim_high_end``, ``trim_weights``, ``trim_monotonic`` and
+       ``trim_ratio`` at every corner. The planted trim-weight fault is *pending*.

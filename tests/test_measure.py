@@ -1,0 +1,236 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests/cases"
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
+
+
+def butterworth(frequency, corner):
+    s = 1j * np.asarray(frequency) / corner
+    return np.abs(1 / (s * s + math.sqrt(2) * s + 1))
+
+
+def butterworth_step(time):
+    """Unit step response of a second-order Butterworth low-pass with w0 = 1."""
+    zeta, wd = 1 / math.sqrt(2), 1 / math.sqrt(2)
+    return 1 - np.exp(-zeta * time) * (np.cos(wd * time) + zeta / math.sqrt(1 - zeta ** 2) * np.sin(wd * time))
+
+
+# LINEAR RANGE
+
+def plateau(low, high):
+    """Output current whose gm is 1 on [-low, high] and falls to 0.5 outside."""
+    vdiff = np.linspace(-0.4, 0.4, 801)
+    gm = np.where((vdiff >= -low) & (vdiff <= high), 1.0, 0.5)
+    return vdiff, np.concatenate([[0], np.cumsum((gm[1:] + gm[:-1]) / 2 * np.diff(vdiff))])
+
+
+def test_linear_range_takes_the_smaller_side_in_both_orders():
+    assert measure.linear_range(*plateau(0.12, 0.2)) == pytest.approx(0.12, abs=2e-3)
+    assert measure.linear_range(*plateau(0.2, 0.12)) == pytest.approx(0.12, abs=2e-3)
+
+
+def test_linear_range_of_a_tanh_sum():
+    vdiff = np.linspace(-0.45, 0.45, 901)
+    width, spacing = 0.07, 1.4 * 0.07
+    current = sum(np.tanh((vdiff - k * spacing) / width) for k in range(-2, 3))
+    assert measure.linear_range(vdiff, current) == pytest.approx(2.297 * width, rel=0.01)
+
+
+def test_linear_range_is_zero_when_the_centre_is_outside_the_band():
+    vdiff = np.linspace(-0.4, 0.4, 801)
+    current = np.tanh((vdiff - 0.2) / 0.05)
+    assert measure.linear_range(vdiff, current) == 0.0
+
+
+def test_linear_range_rejects_an_inverted_output_and_a_short_sweep():
+    vdiff, current = plateau(0.1, 0.1)
+    with pytest.raises(measure.MeasureError):
+        measure.linear_range(vdiff, -current)
+    with pytest.raises(measure.MeasureError):
+        measure.linear_range(vdiff[vdiff > 0.01], current[vdiff > 0.01])
+    with pytest.raises(measure.MeasureError):
+        measure.linear_range(vdiff, vdiff)
+
+
+# SPECTRA
+
+def test_thd_of_two_known_harmonics_on_an_uneven_grid():
+    time = np.sort(np.random.default_rng(1).uniform(0, 3e-3, 20000))
+    signal = 0.9 + 0.1 * np.sin(2e3 * np.pi * time) + 1e-3 * np.sin(4e3 * np.pi * time) + 1e-3 * np.cos(6e3 * np.pi * time)
+    assert measure.thd_dbc(time, signal, 1e3, 2) == pytest.approx(20 * math.log10(math.sqrt(2) * 0.01), abs=0.05)
+
+
+def test_rejection_of_known_gains_and_its_sign():
+    time = np.linspace(0, 4e-3, 40001)
+    source = 0.05 * np.sin(2e3 * np.pi * time) + 0.05 * np.sin(40e3 * np.pi * time)
+    output = 0.05 * np.sin(2e3 * np.pi * time + 0.3) + 0.05 / 16 * np.sin(40e3 * np.pi * time - 2)
+    assert measure.rejection_db(time, source, output, 1e3, 20e3, 2) == pytest.approx(24.08, abs=0.02)
+    assert measure.rejection_db(time, output, source, 1e3, 20e3, 2) == pytest.approx(-24.08, abs=0.02)
+
+
+def test_tone_refuses_a_window_of_broken_periods():
+    time = np.linspace(0, 4e-3, 4001)
+    with pytest.raises(measure.MeasureError):
+        measure.tone(time, np.sin(2e3 * np.pi * time), 1.5e3, 1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.tone(time[:100], np.sin(2e3 * np.pi * time[:100]), 1e3, 2e-3)
+
+
+# WELLS
+
+def test_well_margin_takes_the_lower_well_of_each_pair():
+    assert measure.well_margin(measure.read_table(CASES / "wells.dat")) == pytest.approx(0.05)
+
+
+def test_well_margin_in_both_orders(tmp_path):
+    lines = (CASES / "wells.dat").read_text().splitlines()
+    rows = [line.split() for line in lines]
+    swapped = [row[:6] + [row[8], row[7], row[6]] for row in rows]
+    swapped[0][6:] = rows[0][6:]
+    path = tmp_path / "swapped.dat"
+    path.write_text("\n".join(" ".join(row) for row in swapped) + "\n")
+    table = measure.read_table(path)
+    assert measure.well_margin(table) == pytest.approx(-0.05)
+    assert measure.well_margin(measure.read_table(CASES / "wells.dat")) == pytest.approx(0.05)
+
+
+def test_well_margin_needs_a_pair_source():
+    table = measure.read_table(CASES / "wells.dat")
+    with pytest.raises(measure.MeasureError):
+        measure.well_margin({key: value for key, value in table.items() if "xgm" not in key})
+
+
+# STEPS
+
+def test_overshoot_of_a_butterworth_step_up_and_down():
+    time = np.linspace(0, 40, 8001)
+    response = np.where(time < 5, 0, butterworth_step(np.maximum(time - 5, 0)))
+    assert measure.overshoot_pct(time, 0.9 + 0.02 * response, 5) == pytest.approx(4.32, abs=0.05)
+    assert measure.overshoot_pct(time, 0.9 - 0.02 * response, 5) == pytest.approx(4.32, abs=0.05)
+
+
+def test_overshoot_needs_a_step():
+    time = np.linspace(0, 10, 1001)
+    with pytest.raises(measure.MeasureError):
+        measure.overshoot_pct(time, np.full_like(time, 0.9), 5)
+
+
+def lobes(first, second, sign):
+    time = np.linspace(0, 10, 10001)
+    shape = np.where((time > 1) & (time < 3), first * np.sin(np.pi * (time - 1) / 2), 0.0)
+    shape += np.where((time >= 3) & (time < 5), -second * np.sin(np.pi * (time - 3) / 2), 0.0)
+    return time, 0.27 + sign * shape
+
+
+def test_ring_back_of_known_lobes_both_ways():
+    assert measure.ring_back_pct(*lobes(0.01, 0.003, 1), 1) == pytest.approx(30, abs=0.1)
+    assert measure.ring_back_pct(*lobes(0.01, 0.003, -1), 1) == pytest.approx(30, abs=0.1)
+    assert measure.ring_back_pct(*lobes(0.01, 0.0, 1), 1) == 0.0
+
+
+def test_ring_back_needs_motion():
+    time = np.linspace(0, 10, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.ring_back_pct(time, np.full_like(time, 0.27), 1)
+
+
+# CORNER AND TRIM
+
+def test_corner_of_butterworth_responses():
+    frequency = np.logspace(2, np.log10(5e4), 461)
+    assert measure.corner_hz(frequency, butterworth(frequency, 5e3)) == pytest.approx(5e3, rel=2e-3)
+    assert measure.corner_hz(frequency, 0.8 * butterworth(frequency, 2.5e3)) == pytest.approx(2.5e3, rel=2e-3)
+
+
+def test_corner_needs_a_crossing():
+    frequency = np.logspace(2, 3, 50)
+    with pytest.raises(measure.MeasureError):
+        measure.corner_hz(frequency, butterworth(frequency, 5e3))
+
+
+def test_worst_error_in_both_orders():
+    assert measure.worst_error_pct([4900, 5200], 5000) == pytest.approx(4.0)
+    assert measure.worst_error_pct([5200, 4900], 5000) == pytest.approx(4.0)
+    with pytest.raises(measure.MeasureError):
+        measure.worst_error_pct([], 5000)
+
+
+def test_nearest_code_and_its_tie():
+    assert measure.nearest_code([0, 1, 2], [4800, 4990, 5100], 5000) == 1
+    assert measure.nearest_code([2, 1, 0], [5100, 4990, 4800], 5000) == 1
+    assert measure.nearest_code([3, 4], [4900, 5100], 5000) == 3
+
+
+# TRIM DAC
+
+def ideal_dac(scale=1e-9):
+    codes = np.arange(32)
+    tail = scale * (93 + 2 * codes)
+    return codes, tail, tail * 5 / 12
+
+
+def test_dac_figures_of_an_ideal_dac():
+    figures = measure.dac_figures(*ideal_dac())
+    assert figures["dac_low_ratio"] == pytest.approx(93 / 125)
+    assert figures["dac_high_ratio"] == pytest.approx(155 / 125)
+    assert figures["dac_weight_error_pct"] == pytest.approx(0, abs=1e-9)
+    assert figures["dac_step_min_lsb"] == pytest.approx(1)
+    assert figures["dac_ratio_error_pct"] == pytest.approx(0, abs=1e-9)
+
+
+def test_dac_with_bits_two_and_three_swapped():
+    codes, tail, quarter = ideal_dac()
+    swapped = [((code & ~12) | ((code & 4) << 1) | ((code & 8) >> 1)) for code in codes]
+    figures = measure.dac_figures(codes, tail[swapped], quarter[swapped])
+    assert figures["dac_weight_error_pct"] == pytest.approx(100)
+    assert figures["dac_step_min_lsb"] == pytest.approx(-7)
+
+
+def test_dac_quarter_line_off_at_one_code_in_either_direction():
+    codes, tail, quarter = ideal_dac()
+    for factor in (1.03, 0.97):
+        changed = quarter.copy()
+        changed[9] *= factor
+        assert measure.dac_figures(codes, tail, changed)["dac_ratio_error_pct"] == pytest.approx(3, abs=1e-6)
+
+
+def test_dac_needs_every_code_once():
+    codes, tail, quarter = ideal_dac()
+    with pytest.raises(measure.MeasureError):
+        measure.dac_figures(codes[:-1], tail[:-1], quarter[:-1])
+    with pytest.raises(measure.MeasureError):
+        measure.dac_figures(codes, tail[::-1], quarter[::-1])
+
+
+# TABLES AND COMMAND LINE
+
+@pytest.mark.parametrize("name", ["garbled.dat", "ragged.dat", "short.dat", "absent.dat"])
+def test_read_table_rejects_bad_files(name):
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(CASES / name)
+
+
+def test_command_line_fails_on_a_bad_table():
+    done = subprocess.run([sys.executable, str(ROOT / "benches/measure.py"), "step", str(CASES / "garbled.dat"), "1"],
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert " = " not in done.stdout
+
+
+def test_command_line_prints_a_figure(tmp_path):
+    time = np.linspace(0, 40, 4001)
+    signal = 0.9 + 0.02 * np.where(time < 5, 0, butterworth_step(np.maximum(time - 5, 0)))
+    path = tmp_path / "step.dat"
+    path.write_text(" time v(vout)\n" + "\n".join(f" {t:.6e} {v:.9e}" for t, v in zip(time, signal)) + "\n")
+    done = subprocess.run([sys.executable, str(ROOT / "benches/measure.py"), "step", str(path), "5"],
+                          capture_output=True, text=True, check=True)
+    name, value = done.stdout.split("=")
+    assert name.strip() == "overshoot_pct" and float(value) == pytest.approx(4.32, abs=0.1)
