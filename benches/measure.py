@@ -141,21 +141,30 @@ def overshoot_pct(time, signal, start):
 
 
 def ring_back_pct(time, signal, start):
-    """Swing past the settled value after the first excursion from it, as a share of that excursion."""
+    """Swing past the settled value after the first excursion beyond it, as a share of that excursion.
+
+    The excursion is taken in the direction in which the signal first moves away from its value before the
+    step, so a settled value that differs from the starting one is not mistaken for an excursion.
+    """
     time, signal = np.asarray(time, float), np.asarray(signal, float)
-    if not np.any(time < start):
+    before = signal[time < start]
+    if len(before) < 1:
         raise MeasureError("no record before the step")
     final = np.mean(signal[time >= time[-1] - 0.05 * (time[-1] - start)])
-    after = signal[time >= start] - final
-    peak = int(np.argmax(np.abs(after)))
-    excursion = after[peak]
-    if abs(excursion) < 1e-9:
+    after = signal[time >= start]
+    moved = after - before[-1]
+    if np.max(np.abs(moved)) < 1e-9:
         raise MeasureError("the signal did not move")
-    sign = np.sign(excursion)
-    crossed = np.nonzero(after[peak:] * sign <= 0)[0]
-    if not len(crossed):
+    sign = np.sign(moved[int(np.argmax(np.abs(moved) > 0.1 * np.max(np.abs(moved))))])
+    beyond = (after - final) * sign
+    past = np.nonzero(beyond > 0)[0]
+    if not len(past):
         return 0.0
-    return max(0.0, -np.min(after[peak + crossed[0]:] * sign)) / abs(excursion) * 100
+    back = np.nonzero(beyond[past[0]:] <= 0)[0]
+    if not len(back):
+        return 0.0
+    end = past[0] + back[0]
+    return max(0.0, -np.min(beyond[end:])) / np.max(beyond[past[0]:end]) * 100
 
 
 # FREQUENCY RESPONSE

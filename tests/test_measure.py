@@ -136,6 +136,20 @@ def test_ring_back_of_known_lobes_both_ways():
     assert measure.ring_back_pct(*lobes(0.01, 0.0, 1), 1) == 0.0
 
 
+def test_ring_back_of_a_growing_swing_exceeds_the_first_lobe():
+    assert measure.ring_back_pct(*lobes(0.01, 0.015, 1), 1) == pytest.approx(150, abs=0.3)
+
+
+def test_ring_back_when_the_settled_value_moves():
+    time = np.linspace(0, 10, 10001)
+    shape = np.where(time < 1, -0.0023, 0.0)
+    shape += np.where((time >= 1) & (time < 3), 0.008 * np.cos(np.pi * (time - 1) / 4), 0.0)
+    assert measure.ring_back_pct(time, 0.2723 + shape, 1) == 0.0
+    shape += np.where((time >= 3) & (time < 5), -0.002 * np.sin(np.pi * (time - 3) / 2), 0.0)
+    assert measure.ring_back_pct(time, 0.2723 + shape, 1) == pytest.approx(25, abs=0.1)
+    assert measure.ring_back_pct(time, 0.2723 - shape, 1) == pytest.approx(25, abs=0.1)
+
+
 def test_ring_back_needs_motion():
     time = np.linspace(0, 10, 101)
     with pytest.raises(measure.MeasureError):
