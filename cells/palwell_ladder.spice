@@ -10,7 +10,7 @@ XPBA  VDD VBF PB  VDD sg13_hv_pmos w=1u l=10u ng=1
 XPBB  PB  VBF FOOT VDD sg13_hv_pmos w=1u l=10u ng=1
 
 * STRING
-* 0.5 um rhigh; 230 um a segment is 0.68 MOhm, 136 mV at 200 nA, low enough that the taps follow OUTF past 20 kHz
+* 0.5 um rhigh; 230 um a segment is 0.68 MOhm, 136 mV at 200 nA, so the taps lag OUTF less near 20 kHz
 XRB   FOOT W2N VSS rhigh w=0.5u l=85u
 XR1   W2N W1N VSS rhigh w=0.5u l=230u
 XR2   W1N W0  VSS rhigh w=0.5u l=230u

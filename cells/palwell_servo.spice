@@ -14,7 +14,7 @@ XTH   TG  VBT SR  VDD sg13_hv_pmos w=0.5u l=10u ng=1
 
 * REPLICA PAIR
 * 20 units in W1P against 1 in W1N: in gm_dc the linear range rises with the ratio from 17 to 23 at all three
-* corners, by 2 to 3 mV a unit, while gm falls about 1.5 % a unit; 20 is the top of the planned 15 to 20
+* corners, by 1 to 3 mV a unit, while gm falls about 1.5 % a unit; 20 is the top of the planned 15 to 20
 * W/L 0.25 as in the pairs, at 4 um long to keep the gate-to-well load on W1P small
 XRW   VLG IN SR W1P sg13_hv_pmos w=20u l=4u ng=20
 XRU   DU  IN SR W1N sg13_hv_pmos w=1u l=4u ng=1

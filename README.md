@@ -48,7 +48,7 @@ This release holds the whole circuit as first-cut hand-written transistor netlis
 ## Results
 
 All figures are from the schematic (no layout is extracted yet). They come from one run of `.ci/run` on a
-clean clone of commit 3f256e3 on 2026-12-23, whose `signoff run signoff/palwell.toml` covers the corners
+clean clone of commit 7cc8906 on 2026-12-23 (an earlier run on 3f256e3 gave the same table), whose `signoff run signoff/palwell.toml` covers the corners
 typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, 0 C, passives wcs) and fast_hot (ff, 3.6 V, 70 C,
 passives bcs). The worst corner is shown with the range over the three.
 
