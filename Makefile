@@ -1,9 +1,10 @@
 PYTHON   ?= /usr/bin/python3
 VENV     := build/venv
 CONFIG   := signoff/palwell.toml
+GDS      := build/gds/palwell_gm.gds
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: filter test unit signoff sizing plots clean
+.PHONY: filter test unit signoff gds crossings trim-ends sizing plots clean
 
 # whole filter at the typical corner: the 1 kHz / 20 kHz response and the trimmed corner
 filter: $(VENV)/done
@@ -16,8 +17,22 @@ test: unit
 unit: $(VENV)/done
 	python3 -m pytest -q tests
 
+# drawn transconductor core, rebuilt from its script
+gds: $(GDS)
+
+$(GDS): layout/palwell_gm.py $(VENV)/done
+	mkdir -p $(dir $@)
+	python3 layout/palwell_gm.py $@
+
 signoff: $(VENV)/done
 	signoff run $(CONFIG)
+
+# records outside CI, written to doc/records
+crossings: $(VENV)/done $(GDS)
+	python3 benches/records.py crossings
+
+trim-ends: $(VENV)/done $(GDS)
+	python3 benches/records.py trim-ends
 
 sizing: $(VENV)/done
 	python3 sizing/gmid.py --process tt --temp 27
@@ -28,7 +43,7 @@ plots: $(VENV)/done
 
 $(VENV)/done:
 	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install -q pytest numpy
+	$(VENV)/bin/pip install -q pytest numpy gdstk
 	touch $@
 
 clean:

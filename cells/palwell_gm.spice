@@ -3,18 +3,18 @@
 
 * PAIRS
 * W/L 0.25 puts 4.5 nA a device at IC 0.2 (sizing tables, wells 0.3 V above source)
-* 9 um2 a device: pair offset sigma near 2.1 mV, and the gate-to-well load on V1 and OUTF small enough that
-* the wells' lag behind OUTF costs under 0.5 dB at 20 kHz
-XP2P  DP  INP SP2 W2P sg13_hv_pmos w=1.5u l=6u ng=1
-XP2N  OUT INN SP2 W2N sg13_hv_pmos w=1.5u l=6u ng=1
-XP1P  DP  INP SP1 W1P sg13_hv_pmos w=1.5u l=6u ng=1
-XP1N  OUT INN SP1 W1N sg13_hv_pmos w=1.5u l=6u ng=1
-XP0P  DP  INP S0  W0  sg13_hv_pmos w=1.5u l=6u ng=1
-XP0N  OUT INN S0  W0  sg13_hv_pmos w=1.5u l=6u ng=1
-XM1P  DP  INP SM1 W1N sg13_hv_pmos w=1.5u l=6u ng=1
-XM1N  OUT INN SM1 W1P sg13_hv_pmos w=1.5u l=6u ng=1
-XM2P  DP  INP SM2 W2N sg13_hv_pmos w=1.5u l=6u ng=1
-XM2N  OUT INN SM2 W2P sg13_hv_pmos w=1.5u l=6u ng=1
+* 16 um2 a device: pair offset sigma near 1.6 mV, which every one of 30 mismatch samples of gm_dc needs to keep
+* the linear range; 9 um2 left one sample at 43 mV, where a centre pair 6 mV off opened a gap in gm
+XP2P  DP  INP SP2 W2P sg13_hv_pmos w=2u l=8u ng=1
+XP2N  OUT INN SP2 W2N sg13_hv_pmos w=2u l=8u ng=1
+XP1P  DP  INP SP1 W1P sg13_hv_pmos w=2u l=8u ng=1
+XP1N  OUT INN SP1 W1N sg13_hv_pmos w=2u l=8u ng=1
+XP0P  DP  INP S0  W0  sg13_hv_pmos w=2u l=8u ng=1
+XP0N  OUT INN S0  W0  sg13_hv_pmos w=2u l=8u ng=1
+XM1P  DP  INP SM1 W1N sg13_hv_pmos w=2u l=8u ng=1
+XM1N  OUT INN SM1 W1P sg13_hv_pmos w=2u l=8u ng=1
+XM2P  DP  INP SM2 W2N sg13_hv_pmos w=2u l=8u ng=1
+XM2N  OUT INN SM2 W2P sg13_hv_pmos w=2u l=8u ng=1
 
 * TAILS
 * 8 x 0.5/10 um in series: W/L 1/160, 9 nA at IC 14, same finger as the VBT diode
@@ -75,12 +75,4 @@ XNO2  NO1 DP  NO2 VSS sg13_hv_nmos w=0.5u l=10u ng=1
 XNO3  NO2 DP  NO3 VSS sg13_hv_nmos w=0.5u l=10u ng=1
 XNO4  NO3 DP  VSS VSS sg13_hv_nmos w=0.5u l=10u ng=1
 
-* WIRES
-* estimated route loads, source nodes and mirror gate line
-CWSP2 SP2 VSS 5f
-CWSP1 SP1 VSS 5f
-CWS0  S0  VSS 5f
-CWSM1 SM1 VSS 5f
-CWSM2 SM2 VSS 5f
-CWDP  DP  VSS 15f
 .ends palwell_gm
