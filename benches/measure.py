@@ -72,6 +72,51 @@ def linear_range(vdiff, current, band=0.1):
     return min(sides)
 
 
+# pair columns of the pairs bench, from the lowest offset to the highest
+PAIR_ORDER = ("p2", "p1", "p0", "m1", "m2")
+
+
+def pair_transfer(vdiff, current):
+    """Offset and transfer width, in V, of one pair from its INP device's current.
+
+    The current falls as I_T (1 - tanh((v - d) / w)) / 2, so d is where it crosses the middle of its swing
+    and w is I_T over twice the steepest slope.
+    """
+    order = np.argsort(vdiff)
+    vdiff, current = np.asarray(vdiff, float)[order], np.asarray(current, float)[order]
+    swing = current.max() - current.min()
+    if len(vdiff) < 5 or swing <= 0:
+        raise MeasureError("the pair's current does not move over the sweep")
+    slope = -np.gradient(current, vdiff)
+    if current[0] - current[-1] < 0.9 * swing or max(slope[0], slope[-1]) > 0.2 * slope.max():
+        raise MeasureError("the pair does not steer from one side to the other inside the sweep")
+    middle = current.min() + swing / 2
+    index = int(np.nonzero(current <= middle)[0][0])
+    if index == 0:
+        raise MeasureError("the pair is balanced at the end of the sweep")
+    share = (current[index - 1] - middle) / (current[index - 1] - current[index])
+    offset = vdiff[index - 1] + share * (vdiff[index] - vdiff[index - 1])
+    return offset, swing / (2 * slope.max())
+
+
+def pair_figures(vdiff, currents):
+    """Spacing figures of the five pairs, given as {name: INP current} in PAIR_ORDER."""
+    if sorted(currents) != sorted(PAIR_ORDER):
+        raise MeasureError(f"the pairs must be {', '.join(PAIR_ORDER)}")
+    fits = {name: pair_transfer(vdiff, currents[name]) for name in PAIR_ORDER}
+    spacings = np.diff([fits[name][0] for name in PAIR_ORDER])
+    mean = np.mean(spacings)
+    if np.min(spacings) <= 0:
+        raise MeasureError(f"the pair offsets are out of order: spacings {np.round(spacings * 1e3, 1)} mV")
+    width = fits["p0"][1]
+    return {
+        "width_mv": width * 1e3,
+        "spacing_mv": mean * 1e3,
+        "spacing_over_width": mean / width,
+        "spacing_spread_pct": np.max(np.abs(spacings / mean - 1)) * 100,
+    }
+
+
 # SPECTRA
 
 def tone(time, signal, frequency, span):
@@ -121,6 +166,43 @@ def well_margin(table):
     if not margins:
         raise MeasureError("the table holds no pair source")
     return min(margins)
+
+
+# transconductor instances and the node that each one drives
+TRANSCONDUCTOR_OUTPUTS = {"xgm1": "v1", "xgm2": "outf", "xgm3": "v1"}
+TAPS = ("w2p", "w1p", "w0", "w1n", "w2n")
+
+
+def junctions(table):
+    """(name, well, P+ terminal) of every pair, replica and follower junction in a whole-filter table.
+
+    Pair drains and the transconductor outputs meet every tap, so they are held against the lowest one.
+    The foot followers and the output follower have their wells on their sources, so only the drain at
+    ground can go forward.
+    """
+    wells = {tap: column(table, tap) for tap in TAPS}
+    lowest = np.min(np.vstack(list(wells.values())), axis=0)
+    ground = np.zeros(len(lowest))
+    rows = []
+    for instance, output in TRANSCONDUCTOR_OUTPUTS.items():
+        for source, pair in PAIR_WELLS.items():
+            rows += [(f"{instance}.{source} in {well}", wells[well], column(table, f"{instance}.{source}")) for well in pair]
+        rows.append((f"{instance}.dp", lowest, column(table, f"{instance}.dp")))
+        rows.append((f"{instance} drain on {output}", lowest, column(table, output)))
+    source = column(table, "xservo.sr")
+    rows += [("xservo.sr in w1p", wells["w1p"], source), ("xservo.sr in w1n", wells["w1n"], source),
+             ("xservo drain vlg", wells["w1p"], column(table, "vlg")), ("xservo.du", wells["w1n"], column(table, "xservo.du"))]
+    rows += [(f"{node} drain", column(table, node), ground) for node in ("xladder.fa", "xladder.fb", "vout")]
+    return rows
+
+
+def least_reverse_bias(table, until):
+    """Least well-minus-terminal voltage of any junction up to time until, with the junction's name."""
+    time = column(table, "time")
+    window = time <= until
+    if np.count_nonzero(window) < 2:
+        raise MeasureError(f"fewer than two points before {until:.3g} s")
+    return min((np.min((well - terminal)[window]), name) for name, well, terminal in junctions(table))
 
 
 # STEPS
@@ -239,15 +321,36 @@ def main(argv):
         print(f"thd_dbc = {thd_dbc(time, out, 1e3, 2):.2f}")
         print(f"well_margin_mv = {well_margin(table) * 1e3:.1f}")
     elif kind == "well":
-        print(f"well_margin_mv = {well_margin(table) * 1e3:.1f}")
+        for path in argv[2:]:
+            print(f"well_margin_mv = {well_margin(read_table(path)) * 1e3:.1f}")
     elif kind == "response":
-        time = column(table, "time")
-        print(f"rejection_db = {rejection_db(time, column(table, 'vin'), column(table, 'vout'), 1e3, 20e3, 2):.2f}")
+        # TABLE TONE_START, one pair for each power-up order
+        runs = [(argv[index], float(argv[index + 1])) for index in range(2, len(argv) - 1, 2)]
+        if len(argv) % 2 or not runs:
+            raise MeasureError("usage: measure.py response TABLE TONE_START [TABLE TONE_START ...]")
+        for path, start in runs:
+            run = read_table(path)
+            time = column(run, "time")
+            print(f"rejection_db = {rejection_db(time, column(run, 'vin'), column(run, 'vout'), 1e3, 20e3, 2):.2f}")
+            margin, name = least_reverse_bias(run, start)
+            print(f"powerup_margin_mv = {margin * 1e3:.1f}")
+            print(f"measure.py: least reverse bias in {Path(path).name} at {name}", file=sys.stderr)
     elif kind == "step":
         print(f"overshoot_pct = {overshoot_pct(column(table, 'time'), column(table, 'vout'), float(argv[3])):.2f}")
     elif kind == "servo":
-        spacing = column(table, "w1p") - column(table, "w1n")
-        print(f"overshoot_pct = {ring_back_pct(column(table, 'time'), spacing, float(argv[3])):.2f}")
+        # TABLE STEP [STEP ...]: each step is judged up to the next one
+        time, spacing = column(table, "time"), column(table, "w1p") - column(table, "w1n")
+        steps = [float(word) for word in argv[3:]]
+        if not steps or steps != sorted(steps):
+            raise MeasureError("give the step times in order")
+        print(f"vlg_v = {np.interp(steps[0], time, column(table, 'vlg')):.3f}")
+        for start, end in zip(steps, steps[1:] + [time[-1] + 1]):
+            window = time < end
+            print(f"overshoot_pct = {ring_back_pct(time[window], spacing[window], start):.2f}")
+    elif kind == "pairs":
+        sweep = column(table, "v-sweep")
+        for name, value in pair_figures(sweep, {name: column(table, name) for name in PAIR_ORDER}).items():
+            print(f"{name} = {value:.3f}")
     elif kind == "dac":
         figures = dac_figures(column(table, "code"), column(table, "itail"), column(table, "iquarter"))
         for name, value in figures.items():

@@ -6,7 +6,7 @@ xbias   IBIAS VBN VBF VDD VSS palwell_bias
 xtrim   VBN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VBT VBQ VDD VSS palwell_trim
 
 * WELL BIAS
-xladder OUTF VBN VLG W2P W1P W0 W1N W2N VBF VDD VSS palwell_ladder
+xladder V1 OUTF VBN VLG W2P W1P W0 W1N W2N VBF VDD VSS palwell_ladder
 xservo  OUTF W1P W1N VLG VBT VDD VSS palwell_servo
 
 * BIQUAD

@@ -1,28 +1,33 @@
 * palwell_ladder
-.subckt palwell_ladder IN VBN VLG W2P W1P W0 W1N W2N VBF VDD VSS
+.subckt palwell_ladder INA INB VBN VLG W2P W1P W0 W1N W2N VBF VDD VSS
 
 * FOOT
-* follower of OUTF, well on its own source, at I_L plus one VBF copy (300 nA)
-* 1/10 um sets the junction margin near 260 mV at slow_cold and 1 kHz; wider lowers it, narrower
-* lifts W2P into the top mirror's headroom at 3.0 V
-XPF   VSS IN FOOT FOOT sg13_hv_pmos w=1u l=10u ng=1
+* one follower on V1 (INA) and one on OUTF (INB), each well on its own source, joined at W2N through equal
+* base segments, so the ladder follows the mean of the two: the common mode of gm2 and gm3
+* 45/6 um at 200 nA is IC 0.3 at the pairs' length, so |Vgs| tracks the pairs' over process and temperature
+* and the junction margin rests on the base drop
+XPFA  VSS INA FA FA sg13_hv_pmos w=45u l=6u ng=30
+XPFB  VSS INB FB FB sg13_hv_pmos w=45u l=6u ng=30
+XPAA  VDD VBF PA  VDD sg13_hv_pmos w=1u l=10u ng=1
+XPAB  PA  VBF FA  VDD sg13_hv_pmos w=1u l=10u ng=1
 XPBA  VDD VBF PB  VDD sg13_hv_pmos w=1u l=10u ng=1
-XPBB  PB  VBF FOOT VDD sg13_hv_pmos w=1u l=10u ng=1
+XPBB  PB  VBF FB  VDD sg13_hv_pmos w=1u l=10u ng=1
+* 1400 um each: 1.9 MOhm in parallel, about 0.4 V at the ladder current, and a follower difference of
+* 0.2 V moves 30 nA between the branches, so the mean holds over the differential range
+XRBA  FA  W2N VSS rhigh w=0.5u l=1400u
+XRBB  FB  W2N VSS rhigh w=0.5u l=1400u
 
 * STRING
 * 0.5 um rhigh; 230 um a segment is 0.68 MOhm, 136 mV at 200 nA, so the taps lag OUTF less near 20 kHz
-XRB   FOOT W2N VSS rhigh w=0.5u l=85u
 XR1   W2N W1N VSS rhigh w=0.5u l=230u
 XR2   W1N W0  VSS rhigh w=0.5u l=230u
 XR3   W0  W1P VSS rhigh w=0.5u l=230u
 XR4   W1P W2P VSS rhigh w=0.5u l=230u
 
 * TOP
-* 2 x 1/10 um pMOS diode at IC 20 and a two-finger output, so the ladder carries twice the diode current
-XPTA  TOPG TOPG PTA VDD sg13_hv_pmos w=1u l=10u ng=1
-XPTB  PTA  TOPG VDD VDD sg13_hv_pmos w=1u l=10u ng=1
-XPOA  W2P  TOPG POA VDD sg13_hv_pmos w=2u l=10u ng=2
-XPOB  POA  TOPG VDD VDD sg13_hv_pmos w=2u l=10u ng=2
+* diode at IC 1 and a 1:2 output: saturated with about 0.15 V, so W2P can rise to 2.8 V at 3.0 V
+XPT   TOPG TOPG VDD VDD sg13_hv_pmos w=10u l=10u ng=10
+XPO   W2P  TOPG VDD VDD sg13_hv_pmos w=20u l=10u ng=20
 * half of IBIAS from the 0.5/10 um VBN finger, two deep
 XNCA  TOPG VBN NCA VSS sg13_hv_nmos w=27.5u l=10u ng=55
 XNCB  NCA  VBN VSS VSS sg13_hv_nmos w=27.5u l=10u ng=55
@@ -33,6 +38,7 @@ XNLC  NLB  VLG NLC VSS sg13_hv_nmos w=0.5u l=10u ng=1
 XNLD  NLC  VLG VSS VSS sg13_hv_nmos w=0.5u l=10u ng=1
 
 * WIRES
-CWFT  FOOT VSS 10f
+CWFA  FA   VSS 10f
+CWFB  FB   VSS 10f
 CWTG  TOPG VSS 10f
 .ends palwell_ladder

@@ -108,6 +108,118 @@ def test_well_margin_needs_a_pair_source():
         measure.well_margin({key: value for key, value in table.items() if "xgm" not in key})
 
 
+# POWER-UP
+
+def filter_table(time, forward=None):
+    """A whole-filter table with taps from 2.4 V (W2P) down to 2.0 V (W2N) and every P+ terminal 0.3 V or
+    more below its well.
+
+    forward maps a column to (start, end, voltage): the column sits at that voltage between the two times.
+    """
+    table = {"time": time}
+    table |= {f"v(xdut.{tap})": np.full_like(time, 2.4 - 0.1 * index) for index, tap in enumerate(measure.TAPS)}
+    for instance in measure.TRANSCONDUCTOR_OUTPUTS:
+        table |= {f"v(xdut.{instance}.{source})": np.full_like(time, 1.7) for source in measure.PAIR_WELLS}
+        table[f"v(xdut.{instance}.dp)"] = np.full_like(time, 0.7)
+    for node, level in (("v1", 0.9), ("outf", 0.9), ("vlg", 0.9), ("xservo.du", 0.6), ("xservo.sr", 1.7),
+                        ("xladder.fa", 1.5), ("xladder.fb", 1.5)):
+        table[f"v(xdut.{node})"] = np.full_like(time, level)
+    table["v(vout)"] = np.full_like(time, 1.6)
+    for name, (start, end, voltage) in (forward or {}).items():
+        table[name] = np.where((time >= start) & (time <= end), voltage, table[name])
+    return table
+
+
+def test_least_reverse_bias_of_a_quiet_filter():
+    time = np.linspace(0, 1e-3, 101)
+    margin, name = measure.least_reverse_bias(filter_table(time), 1e-3)
+    assert margin == pytest.approx(0.3)
+    assert name.startswith("xgm")
+
+
+def test_least_reverse_bias_finds_the_forward_junction_in_its_window():
+    time = np.linspace(0, 2e-3, 201)
+    late = {"v(xdut.xgm3.sm1)": (1.5e-3, 1.6e-3, 2.5)}
+    early = {"v(xdut.xgm1.sp2)": (0.1e-3, 0.2e-3, 2.12)}
+    margin, name = measure.least_reverse_bias(filter_table(time, early | late), 1e-3)
+    assert margin == pytest.approx(-0.12)
+    assert name == "xgm1.sp2 in w2n"
+    assert measure.least_reverse_bias(filter_table(time, late), 1e-3)[0] == pytest.approx(0.3)
+
+
+def test_least_reverse_bias_picks_the_worse_of_two_in_either_order():
+    time = np.linspace(0, 1e-3, 101)
+    first = {"v(xdut.xgm2.s0)": (0.1e-3, 0.2e-3, 2.25)}
+    second = {"v(xdut.xservo.sr)": (0.3e-3, 0.4e-3, 2.2)}
+    assert measure.least_reverse_bias(filter_table(time, first | second), 1e-3) == (pytest.approx(-0.1), "xservo.sr in w1n")
+    first = {"v(xdut.xgm2.s0)": (0.1e-3, 0.2e-3, 2.3)}
+    second = {"v(xdut.xservo.sr)": (0.3e-3, 0.4e-3, 2.15)}
+    assert measure.least_reverse_bias(filter_table(time, first | second), 1e-3) == (pytest.approx(-0.1), "xgm2.s0 in w0")
+
+
+def test_least_reverse_bias_sees_a_follower_drain_and_a_low_well():
+    time = np.linspace(0, 1e-3, 101)
+    table = filter_table(time, {"v(xdut.xladder.fb)": (0.2e-3, 0.3e-3, -0.05)})
+    assert measure.least_reverse_bias(table, 1e-3) == (pytest.approx(-0.05), "xladder.fb drain")
+    table = filter_table(time, {"v(xdut.w2n)": (0.2e-3, 0.3e-3, 1.65)})
+    assert measure.least_reverse_bias(table, 1e-3)[0] == pytest.approx(-0.05)
+
+
+def test_least_reverse_bias_needs_every_junction():
+    time = np.linspace(0, 1e-3, 101)
+    table = filter_table(time)
+    del table["v(xdut.xgm2.dp)"]
+    with pytest.raises(measure.MeasureError):
+        measure.least_reverse_bias(table, 1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.least_reverse_bias(filter_table(time), -1)
+
+
+# PAIRS
+
+def pair_currents(offsets, width=0.08, tail=9e-9):
+    vdiff = np.linspace(-0.45, 0.45, 901)
+    return vdiff, {name: tail / 2 * (1 - np.tanh((vdiff - offset) / width)) for name, offset in offsets.items()}
+
+
+def test_pair_transfer_of_a_tanh():
+    vdiff, currents = pair_currents({"p0": 0.03}, width=0.07)
+    offset, width = measure.pair_transfer(vdiff, currents["p0"])
+    assert offset == pytest.approx(0.03, abs=1e-4)
+    assert width == pytest.approx(0.07, rel=0.01)
+
+
+def test_pair_figures_of_even_and_uneven_spacing():
+    even = dict(zip(measure.PAIR_ORDER, (-0.24, -0.12, 0.0, 0.12, 0.24)))
+    figures = measure.pair_figures(*pair_currents(even))
+    assert figures["width_mv"] == pytest.approx(80, rel=0.01)
+    assert figures["spacing_mv"] == pytest.approx(120, rel=0.01)
+    assert figures["spacing_over_width"] == pytest.approx(1.5, rel=0.01)
+    assert figures["spacing_spread_pct"] == pytest.approx(0, abs=0.2)
+    uneven = dict(zip(measure.PAIR_ORDER, (-0.24, -0.12, 0.0, 0.09, 0.24)))
+    assert measure.pair_figures(*pair_currents(uneven))["spacing_spread_pct"] == pytest.approx(25, abs=0.5)
+    mirrored = dict(zip(measure.PAIR_ORDER, (-0.24, -0.09, 0.0, 0.12, 0.24)))
+    assert measure.pair_figures(*pair_currents(mirrored))["spacing_spread_pct"] == pytest.approx(25, abs=0.5)
+
+
+def test_pair_figures_refuse_swapped_or_missing_pairs():
+    swapped = dict(zip(measure.PAIR_ORDER, (-0.24, 0.12, 0.0, -0.12, 0.24)))
+    with pytest.raises(measure.MeasureError):
+        measure.pair_figures(*pair_currents(swapped))
+    vdiff, currents = pair_currents(dict(zip(measure.PAIR_ORDER, (-0.24, -0.12, 0.0, 0.12, 0.24))))
+    del currents["m2"]
+    with pytest.raises(measure.MeasureError):
+        measure.pair_figures(vdiff, currents)
+
+
+def test_pair_transfer_refuses_a_pair_that_does_not_steer():
+    vdiff, currents = pair_currents({"p2": -0.6})
+    with pytest.raises(measure.MeasureError):
+        measure.pair_transfer(vdiff, currents["p2"])
+    with pytest.raises(measure.MeasureError):
+        measure.pair_transfer(vdiff, np.full_like(vdiff, 5e-9))
+
+
 # STEPS
 
 def test_overshoot_of_a_butterworth_step_up_and_down():
@@ -248,3 +360,38 @@ def test_command_line_prints_a_figure(tmp_path):
                           capture_output=True, text=True, check=True)
     name, value = done.stdout.split("=")
     assert name.strip() == "overshoot_pct" and float(value) == pytest.approx(4.32, abs=0.1)
+
+
+def write_table(path, columns):
+    names = list(columns)
+    rows = zip(*(columns[name] for name in names))
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
+
+
+def test_command_line_judges_each_servo_step(tmp_path):
+    time, upward = lobes(0.01, 0.003, 1)
+    later = time + 10
+    _, downward = lobes(0.01, 0.001, -1)
+    spacing = np.concatenate([upward, downward[1:]])
+    both = np.concatenate([time, later[1:]])
+    path = tmp_path / "servo.dat"
+    write_table(path, {"time": both, "v(xdut.w1p)": 2.0 + spacing, "v(xdut.w1n)": np.full_like(both, 2.0),
+                       "v(xdut.vlg)": np.where(both < 5, 0.8, 0.9)})
+    done = subprocess.run([sys.executable, str(ROOT / "benches/measure.py"), "servo", str(path), "1", "11"],
+                          capture_output=True, text=True, check=True)
+    lines = [line.split("=") for line in done.stdout.splitlines()]
+    assert [name.strip() for name, _ in lines] == ["vlg_v", "overshoot_pct", "overshoot_pct"]
+    assert [float(value) for _, value in lines] == [pytest.approx(0.8), pytest.approx(30, abs=0.2), pytest.approx(10, abs=0.2)]
+    failed = subprocess.run([sys.executable, str(ROOT / "benches/measure.py"), "servo", str(path), "11", "1"],
+                            capture_output=True, text=True)
+    assert failed.returncode != 0
+
+
+def test_command_line_response_needs_pairs_of_table_and_time(tmp_path):
+    time = np.linspace(0, 4e-3, 4001)
+    path = tmp_path / "response.dat"
+    write_table(path, filter_table(time) | {"v(vin)": np.sin(2e3 * np.pi * time)})
+    done = subprocess.run([sys.executable, str(ROOT / "benches/measure.py"), "response", str(path)],
+                          capture_output=True, text=True)
+    assert done.returncode != 0 and " = " not in done.stdout
+

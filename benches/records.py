@@ -1,0 +1,76 @@
+#!/usr/bin/env python3
+import argparse
+import datetime
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CROSSINGS = ["ss_cold_bcs", "ss_hot_low_wcs", "ff_hot_low_bcs", "ff_cold_high_wcs", "tt_cold"]
+CROSSING_BENCHES = ["gm_dc", "pairs", "dac", "servo", "step", "thd", "well_hf"]
+CORNERS = ["typical", "slow_cold", "fast_hot"]
+CODES = {0: ["bit4=0"], 31: ["bit4=1", "bit3=1", "bit2=1", "bit1=1", "bit0=1"]}
+
+
+def simulate(config, bench, corner, at, folder):
+    """One signoff sim run: the lines that it printed for the bench and its rows, and whether it gave figures."""
+    command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0", "--out", str(folder)]
+    for setting in at:
+        command += ["--at", setting]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    lines = [line for line in done.stdout.splitlines() if line.startswith((f"{bench} ", "row "))]
+    clean = done.returncode == 0 and any(line.startswith(f"{bench} ") for line in lines)
+    if not clean:
+        last = (done.stdout + done.stderr).strip().splitlines()[-1:] or ["no output"]
+        lines.append(f"run failed with exit code {done.returncode}: {last[0]}")
+    return lines, clean
+
+
+def runs_of(record):
+    """(label, config, bench, corner, at) of every run of a record."""
+    if record == "crossings":
+        return [(f"{bench} at {corner}", "benches/crossings.toml", bench, corner, [])
+                for corner in CROSSINGS for bench in CROSSING_BENCHES]
+    return [(f"gm_dc at {corner}, code {code}", "signoff/palwell.toml", "gm_dc", corner, at)
+            for corner in CORNERS for code, at in CODES.items()]
+
+
+INTRO = {
+    "crossings": ("Crossing runs", "Each block's shortest bench once at the crossings of the specification's ranges: "
+                  "ss 0 C 3.0 V bcs, ss 70 C 3.0 V wcs, ff 70 C 3.0 V bcs, ff 0 C 3.6 V wcs and tt 0 C 3.3 V, "
+                  "the extra corners of benches/crossings.toml."),
+    "trim-ends": ("Linear range at the trim ends", "gm_dc at codes 0 and 31 at the three corners of signoff/palwell.toml."),
+}
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("record", choices=sorted(INTRO))
+    parser.add_argument("--jobs", type=int, default=6)
+    arguments = parser.parse_args()
+    runs = runs_of(arguments.record)
+    folder = ROOT / "build/records" / arguments.record
+
+    with ThreadPoolExecutor(arguments.jobs) as pool:
+        results = list(pool.map(lambda run: simulate(*run[1:], folder / f"run{runs.index(run)}"), runs))
+
+    failed = sum(not clean for _, clean in results)
+    stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    described = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
+    title, intro = INTRO[arguments.record]
+    lines = [f"# {title}", "",
+             f"Written by `python3 benches/records.py {arguments.record}` on {stamp} at commit "
+             f"{described.stdout.strip() or 'unknown'}. {intro}", "",
+             f"Of {len(runs)} runs, {failed} gave no figure. Each section holds what `signoff sim` printed for one "
+             "run: the bench's figures, then every row of the configuration that the run judged, with its status.", ""]
+    for (label, *_), (output, clean) in zip(runs, results):
+        lines += [f"## {label}" + ("" if clean else ", failed"), "", "```", *output, "```", ""]
+    path = ROOT / "doc/records" / f"{arguments.record.replace('-', '_')}.md"
+    path.write_text("\n".join(lines))
+    print(f"records.py: wrote {path.relative_to(ROOT)}; {failed} of {len(runs)} runs gave no figure")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
