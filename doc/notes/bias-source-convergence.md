@@ -13,8 +13,5 @@ point with OUTF near 0 V and the ladder collapsed.
   Fix: the benches give `.nodeset` guesses for the bias lines, the taps and the signal nodes. The solution
   is still found by Newton from those guesses, and a power-up from zero is shown separately in `response`.
 
-A last stall remains unexplained: the power-up ramp at ss and 0 C stops with "Timestep too small" at about
-120 us, when the tails turn on, and only when the transconductors' wells hang on the ladder. With wells on
-ideal sources, or with single-device tails, it runs. We tightened the truncation error (`trtol=1`) and start
-the ramp from an operating point with every source at zero instead of `uic`. Both corners then power up and
-settle to the same operating point as Newton finds. The cause is not isolated yet.
+A last stall at ss and 0 C, at 138 us of the power-up ramp, was later traced to a Newton failure when the
+last transconductor's mirror turns on. The note on the slow_cold power-up stall holds the runs.
