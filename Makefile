@@ -37,9 +37,10 @@ trim-ends: $(VENV)/done $(GDS)
 sizing: $(VENV)/done
 	python3 sizing/gmid.py --process tt --temp 27
 
-plots: $(VENV)/done
+plots: $(VENV)/done $(GDS)
 	$(VENV)/bin/pip install -q matplotlib
 	python3 doc/plots.py
+	python3 layout/plot.py
 
 $(VENV)/done:
 	$(PYTHON) -m venv $(VENV)
