@@ -1,18 +1,20 @@
 PYTHON   ?= /usr/bin/python3
 VENV     := build/venv
 CONFIG   := signoff/palwell.toml
+CONFIGS  := $(CONFIG) signoff/palwell_gm.toml
 GDS      := build/gds/palwell_gm.gds
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: filter test unit signoff gds crossings trim-ends sizing plots clean
 
 # whole filter at the typical corner: the 1 kHz / 20 kHz response and the trimmed corner
-filter: $(VENV)/done
+filter: $(VENV)/done $(GDS)
 	signoff sim $(CONFIG) response trim --corner typical
 
-# own tests, then the whole sign-off, then what stays open
-test: unit
-	signoff run $(CONFIG); status=$$?; echo "signoff/pending:"; cat signoff/pending; exit $$status
+# own tests, then the whole sign-off of both configurations, then what stays open
+test: unit $(GDS)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 unit: $(VENV)/done
 	python3 -m pytest -q tests
@@ -24,7 +26,7 @@ $(GDS): layout/palwell_gm.py $(VENV)/done
 	mkdir -p $(dir $@)
 	python3 layout/palwell_gm.py $@
 
-signoff: $(VENV)/done
+signoff: $(VENV)/done $(GDS)
 	signoff run $(CONFIG)
 
 # records outside CI, written to doc/records
