@@ -1,38 +1,8 @@
 * gm_dc: one transconductor with its bias, ladder and servo, wired as gm2 sits in the filter, output held at 0.9 V
 
-* HOST
-BIB  vdd ibias I={100n*(temper+273.15)/300.15}
-RIB  ibias 0 1G
-VDD  vdd 0 {vdd}
-.param bit4=1 bit3=0 bit2=0 bit1=0 bit0=0
-ET4  tp4 0 vdd 0 {bit4}
-ET3  tp3 0 vdd 0 {bit3}
-ET2  tp2 0 vdd 0 {bit2}
-ET1  tp1 0 vdd 0 {bit1}
-ET0  tp0 0 vdd 0 {bit0}
-RT4  tp4 trim4 1k
-RT3  tp3 trim3 1k
-RT2  tp2 trim2 1k
-RT1  tp1 trim1 1k
-RT0  tp0 trim0 1k
+.include block.sp
 
-* BLOCKS
-xbias   ibias vbn vbf vdd 0 palwell_bias
-xtrim   vbn trim4 trim3 trim2 trim1 trim0 vbt vbq vdd 0 palwell_trim
-xladder inp inn vbn vlg w2p w1p w0 w1n w2n vbf vdd 0 palwell_ladder
-xservo  inn w1p w1n vlg vbt vdd 0 palwell_servo
 xdut    inp inn out vbt w2p w1p w0 w1n w2n vdd 0 palwell_gm
-
-* SOLVER HINT
-* the servo's output and mirror diode: from zero, the first point of the sweep can settle on a false
-* operating point with the replica mirror at 17 mV and VLG near ground, whose currents do not add up
-.nodeset v(vlg)=0.86 v(xservo.du)=0.6
-
-* SWEEP
-VCM  cm 0 0.9
-RN   cm inn 10k
-VD   inp_s cm 0
-RP   inp_s inp 10k
 VOUT out 0 0.9
 
 .control
