@@ -92,8 +92,6 @@ def pair_transfer(vdiff, current):
         raise MeasureError("the pair does not steer from one side to the other inside the sweep")
     middle = current.min() + swing / 2
     index = int(np.nonzero(current <= middle)[0][0])
-    if index == 0:
-        raise MeasureError("the pair is balanced at the end of the sweep")
     share = (current[index - 1] - middle) / (current[index - 1] - current[index])
     offset = vdiff[index - 1] + share * (vdiff[index] - vdiff[index - 1])
     return offset, swing / (2 * slope.max())
