@@ -53,7 +53,7 @@ def main():
     folder = ROOT / "build/records" / arguments.record
 
     with ThreadPoolExecutor(arguments.jobs) as pool:
-        results = list(pool.map(lambda run: simulate(*run[1:], folder / f"run{runs.index(run)}"), runs))
+        results = list(pool.map(lambda item: simulate(*item[1][1:], folder / f"run{item[0]}"), enumerate(runs)))
 
     failed = sum(not clean for _, clean in results)
     stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")

@@ -206,8 +206,8 @@ def wide_spacing(metal, width, run, space, window=WINDOW):
 
 # LAYOUT
 
-def read_layers(path, cell_name=None):
-    """Polygons of every measured layer in the flattened cell, keyed by layer name."""
+def read_cell(path, cell_name=None):
+    """The named cell of a GDS file, or its single top cell."""
     if not Path(path).is_file():
         raise LayoutError(f"{path}: no such file")
     try:
@@ -224,18 +224,18 @@ def read_layers(path, cell_name=None):
         if len(cells) != 1:
             names = ", ".join(sorted(cell.name for cell in cells)) or "none"
             raise LayoutError(f"{path}: need exactly one top cell, found {names}; pick one with --cell")
+    return cells[0]
 
+
+def read_layers(cell):
+    """Polygons of every measured layer in the flattened cell, keyed by layer name."""
     # get_polygons with no depth limit flattens references, repetitions and paths
     layers = dict(METALS, activ=ACTIV, psd=PSD, nwell=NWELL)
-    return {
-        name: cells[0].get_polygons(layer=layer, datatype=datatype) for name, (layer, datatype) in layers.items()
-    }
+    return {name: cell.get_polygons(layer=layer, datatype=datatype) for name, (layer, datatype) in layers.items()}
 
 
-def check_ports(path, cell_name, netlist):
+def check_ports(cell, netlist):
     """Raise unless the netlist has a subcircuit of the cell whose ports are the labels of the layout."""
-    library = gdstk.read_gds(str(path), unit=1e-6)
-    cell = next(cell for cell in library.cells if cell.name == cell_name) if cell_name else library.top_level()[0]
     labels = {label.text.upper() for label in cell.labels if label.texttype == 25 and label.layer in LABEL_LAYERS}
     if not Path(netlist).is_file():
         raise LayoutError(f"{netlist}: no such netlist")
@@ -293,9 +293,10 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     try:
-        result, errors = figures(read_layers(arguments.gds, arguments.cell))
+        cell = read_cell(arguments.gds, arguments.cell)
+        result, errors = figures(read_layers(cell))
         if arguments.netlist:
-            check_ports(arguments.gds, arguments.cell, arguments.netlist)
+            check_ports(cell, arguments.netlist)
     except LayoutError as error:
         result, errors = {}, [str(error)]
     for name, value in result.items():
