@@ -19,15 +19,19 @@ def tanh_sum(vdiff, offsets, currents, width):
     return np.sum(np.asarray(currents) * np.tanh((vdiff - np.asarray(offsets)) / width), axis=1)
 
 
-def _residual(parameters, vdiff, current):
+def _residual(parameters, vdiff, current, slope, weight):
+    """Residuals of the current and, weighted, of its slope, with their Jacobian."""
     offsets, logs, log_width = parameters[:PAIRS], parameters[PAIRS:2 * PAIRS], parameters[-1]
     currents, width = np.exp(logs), np.exp(log_width)
     argument = (vdiff[:, None] - offsets) / width
-    slope = 1 / np.cosh(argument) ** 2
-    residual = np.sum(currents * np.tanh(argument), axis=1) - current
-    jacobian = np.hstack([-currents * slope / width,
-                          currents * np.tanh(argument),
-                          -np.sum(currents * slope * argument, axis=1, keepdims=True)])
+    shape, bell = np.tanh(argument), 1 / np.cosh(argument) ** 2
+    residual = np.concatenate([np.sum(currents * shape, axis=1) - current,
+                               weight * (np.sum(currents * bell, axis=1) / width - slope)])
+    jacobian = np.vstack([
+        np.hstack([-currents * bell / width, currents * shape,
+                   -np.sum(currents * bell * argument, axis=1, keepdims=True)]),
+        weight * np.hstack([2 * currents * bell * shape / width ** 2, currents * bell / width,
+                            np.sum(currents * bell * (2 * argument * shape - 1), axis=1, keepdims=True) / width])])
     return residual, jacobian
 
 
@@ -53,7 +57,8 @@ def fit_tanh_sum(vdiff, current):
     """Offsets d_k (V, ascending), currents I_k (A) and width w (V) of the tanh sum that fits a DC sweep.
 
     Levenberg-Marquardt on the offsets and the logarithms of the currents and the width, for a fixed
-    number of steps, from the best even grid.
+    number of steps, from the best even grid. The slope of the sweep is fitted beside the current, so
+    that gm about zero, which sets the filter's corner, is held as well as the large-signal shape.
     """
     vdiff, current = np.asarray(vdiff, float), np.asarray(current, float)
     if vdiff.shape != current.shape or len(vdiff) < 4 * (2 * PAIRS + 1):
@@ -67,14 +72,18 @@ def fit_tanh_sum(vdiff, current):
         raise FitError("the current does not move over the sweep")
     current = current / scale
 
+    order = np.argsort(vdiff)
+    vdiff, current = vdiff[order], current[order]
+    slope = np.gradient(current, vdiff)
+    weight = 1 / np.max(np.abs(slope))
     parameters = _start(vdiff, current)
-    residual, jacobian = _residual(parameters, vdiff, current)
+    residual, jacobian = _residual(parameters, vdiff, current, slope, weight)
     cost, damping = residual @ residual, 1e-3
     for _ in range(ITERATIONS):
         normal = jacobian.T @ jacobian
         step = np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-12), -jacobian.T @ residual)
         trial = parameters + step
-        trial_residual, trial_jacobian = _residual(trial, vdiff, current)
+        trial_residual, trial_jacobian = _residual(trial, vdiff, current, slope, weight)
         trial_cost = trial_residual @ trial_residual
         if trial_cost < cost:
             parameters, residual, jacobian, cost = trial, trial_residual, trial_jacobian, trial_cost
@@ -85,7 +94,7 @@ def fit_tanh_sum(vdiff, current):
     offsets = parameters[:PAIRS][order]
     currents = np.exp(parameters[PAIRS:2 * PAIRS][order]) * scale
     width = float(np.exp(parameters[-1]))
-    error = np.sqrt(cost / len(vdiff))
+    error = np.sqrt(np.mean(residual[:len(vdiff)] ** 2))
     return {"offsets": offsets, "currents": currents, "width": width, "residual": float(error)}
 
 
