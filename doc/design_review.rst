@@ -52,7 +52,7 @@ that is not built yet and stands in ``signoff/pending``.
      - A model on DC gm and bare 5 pF sits 4.5 to 5.3 % above the transistors.
      - serious
      - Model takes input, output and gate-to-well capacitance and the mirror pole from block runs.
-     - ``model_corner``, *pending* with the model.
+     - ``model_corner`` at every corner (``model`` bench).
    * - R7
      - Single 0.3/10 um mirror and tail devices sit at IC 0.7 to 1.9 and give about 12 mV of offset sigma.
      - moderate
@@ -70,7 +70,8 @@ that is not built yet and stands in ``signoff/pending``.
      - serious
      - Foot and replica gates follow OUTF, so the OUTF gates are bootstrapped. Since C2 the foot follows
        the mean of V1 and OUTF, which still keeps VIN off every well (L3).
-     - ``function_typical``, ``function``, ``well_bias``; the model part is *pending*.
+     - ``function_typical``, ``function``, ``well_bias``, and ``model_corner``, whose model carries the
+       gate-to-well capacitance.
    * - R10
      - With the ladder current set by the servo alone, a 10 % IBIAS step moves the spacing by about 1.5 mV,
        the size of the solver's error.
@@ -149,6 +150,7 @@ that is not built yet and stands in ``signoff/pending``.
        The 20 kHz rejection is not affected, but a model that grounds the gate-to-well capacitance is off by
        0.8 % in the corner.
      - minor
-     - The model will refer the gate-to-well capacitance to the mean of V1 and OUTF.
-     - ``model_corner``, *pending* with the model.
+     - The model refers the gate-to-well capacitance to the mean of V1 and OUTF, scaled by the wells' own
+       gain, both measured in the block runs of the model bench.
+     - ``model_corner`` at every corner.
 
