@@ -5,7 +5,7 @@ CONFIGS  := $(CONFIG) signoff/palwell_gm.toml
 GDS      := build/gds/palwell_gm.gds
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: filter test unit signoff gds crossings trim-ends sizing plots clean
+.PHONY: filter test unit signoff gds crossings trim-ends datasheet-figures model-thd model-trim model-spectrum sizing plots clean
 
 # whole filter at the typical corner: the 1 kHz / 20 kHz response and the trimmed corner
 filter: $(VENV)/done $(GDS)
@@ -35,6 +35,19 @@ crossings: $(VENV)/done $(GDS)
 
 trim-ends: $(VENV)/done $(GDS)
 	python3 benches/records.py trim-ends
+
+# behavioural-model records with one point each on transistors (REUSE=--reuse keeps the runs in build/records/model)
+model-thd: $(VENV)/done $(GDS)
+	python3 benches/model_records.py thd $(REUSE)
+
+model-trim: $(VENV)/done $(GDS)
+	python3 benches/model_records.py trim $(REUSE)
+
+model-spectrum: $(VENV)/done $(GDS)
+	python3 benches/model_records.py spectrum $(REUSE)
+
+datasheet-figures: $(VENV)/done $(GDS)
+	python3 benches/records.py datasheet-figures --jobs 3
 
 sizing: $(VENV)/done
 	python3 sizing/gmid.py --process tt --temp 27

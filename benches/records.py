@@ -11,6 +11,8 @@ CROSSINGS = ["ss_cold_bcs", "ss_hot_low_wcs", "ff_hot_low_bcs", "ff_cold_high_wc
 CROSSING_BENCHES = ["gm_dc", "pairs", "dac", "servo", "step", "thd", "well_hf"]
 CORNERS = ["typical", "slow_cold", "fast_hot"]
 CODES = {0: ["bit4=0"], 31: ["bit4=1", "bit3=1", "bit2=1", "bit1=1", "bit0=1"]}
+DATASHEET_BENCHES = ["startup", "swing", "psrr"]
+FOLDERS = {"datasheet-figures": "datasheet"}
 
 
 def simulate(config, bench, corner, at, folder):
@@ -32,6 +34,9 @@ def runs_of(record):
     if record == "crossings":
         return [(f"{bench} at {corner}", "benches/crossings.toml", bench, corner, [])
                 for corner in CROSSINGS for bench in CROSSING_BENCHES]
+    if record == "datasheet-figures":
+        return [(f"{bench} at {corner}", "benches/datasheet.toml", bench, corner, [])
+                for bench in DATASHEET_BENCHES for corner in CORNERS]
     return [(f"gm_dc at {corner}, code {code}", "signoff/palwell.toml", "gm_dc", corner, at)
             for corner in CORNERS for code, at in CODES.items()]
 
@@ -41,6 +46,14 @@ INTRO = {
                   "ss 0 C 3.0 V bcs, ss 70 C 3.0 V wcs, ff 70 C 3.0 V bcs, ff 0 C 3.6 V wcs and tt 0 C 3.3 V, "
                   "the extra corners of benches/crossings.toml."),
     "trim-ends": ("Linear range at the trim ends", "gm_dc at codes 0 and 31 at the three corners of signoff/palwell.toml."),
+    "datasheet-figures": ("Datasheet figures", "The psrr, startup and swing benches of benches/datasheet.toml at the "
+                          "three corners of signoff/palwell.toml, at mid code. PSRR is 20 log10 |v(vdd)/v(vout)| for "
+                          "an AC signal on VDD with the input quiet. The start-up time runs from the later of VDD and "
+                          "IBIAS reaching its final value to VOUT staying within 1 % of its own, for IBIAS arriving "
+                          "200 us after VDD (bias_late) and for both ramped together over 1 ms (ramped), and "
+                          "startup_us is the slower of the two. The swing limits are the VOUT levels at the ends of "
+                          "the DC input range where dVOUT/dVIN stays within 5 % of its value at 0.9 V, and "
+                          "rout_kohm is the magnitude of the output impedance at 1 kHz with the 2 pF load."),
 }
 
 
@@ -50,7 +63,7 @@ def main():
     parser.add_argument("--jobs", type=int, default=6)
     arguments = parser.parse_args()
     runs = runs_of(arguments.record)
-    folder = ROOT / "build/records" / arguments.record
+    folder = ROOT / "build/records" / FOLDERS.get(arguments.record, arguments.record)
 
     with ThreadPoolExecutor(arguments.jobs) as pool:
         results = list(pool.map(lambda item: simulate(*item[1][1:], folder / f"run{item[0]}"), enumerate(runs)))
@@ -64,8 +77,10 @@ def main():
              f"{described.stdout.strip() or 'unknown'}. {intro}", "",
              f"Of {len(runs)} runs, {failed} gave no figure. Each section holds what `signoff sim` printed for one "
              "run: the bench's figures, then every row of the configuration that the run judged, with its status.", ""]
-    for (label, *_), (output, clean) in zip(runs, results):
-        lines += [f"## {label}" + ("" if clean else ", failed"), "", "```", *output, "```", ""]
+    for index, ((label, *_), (output, clean)) in enumerate(zip(runs, results)):
+        run_folder = (folder / f"run{index}").relative_to(ROOT)
+        lines += [f"## {label}" + ("" if clean else ", failed"), "", f"Run folder `{run_folder}`.", "",
+                  "```", *output, "```", ""]
     path = ROOT / "doc/records" / f"{arguments.record.replace('-', '_')}.md"
     path.write_text("\n".join(lines))
     print(f"records.py: wrote {path.relative_to(ROOT)}; {failed} of {len(runs)} runs gave no figure")

@@ -1,6 +1,9 @@
 #!/usr/bin/env python3
+import csv
+import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import matplotlib
@@ -8,53 +11,243 @@ import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from matplotlib.ticker import FormatStrFormatter  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
 
 OUT = ROOT / "build/plots"
+RECORDS = ROOT / "doc/records"
+TARGET_HZ = 5e3
+
+# supply and temperature of each corner
+CORNERS = {"typical": (3.3, 27), "slow_cold": (3.0, 0), "fast_hot": (3.6, 70)}
+RUNS = [("signoff/palwell.toml", "gm_dc", "typical"),
+        ("benches/datasheet.toml", "noise_spectrum", "typical")]
+RUNS += [("signoff/palwell.toml", "trim", corner) for corner in CORNERS]
 
 
-def run(bench):
-    folder = OUT / bench
-    subprocess.run(["signoff", "sim", "signoff/palwell.toml", bench, "--corner", "typical", "-j", "1", "--out", str(folder)],
+class PlotError(Exception):
+    pass
+
+
+def run(config, bench, corner):
+    """One signoff sim run, nominal sample only; the folder of its tables."""
+    folder = OUT / f"{bench}_{corner}"
+    subprocess.run(["signoff", "sim", config, bench, "--corner", corner, "--samples", "0", "-j", "1", "--out", str(folder)],
                    cwd=ROOT, check=True)
-    return folder / "spec" / bench / "typical"
+    return folder / "spec" / bench / corner
 
 
-def main():
-    gm_folder = run("gm_dc")
-    table = measure.read_table(gm_folder / "gm_dc.dat")
+def save(figure, name, source):
+    """Write doc/NAME with the run that made it in small print at the foot."""
+    figure.text(0.01, 0.01, source, fontsize=5.5, color="grey", va="bottom")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(ROOT / "doc" / name)
+    plt.close(figure)
+    print(f"plots.py: wrote doc/{name}")
+
+
+def relative(path):
+    return str(path.relative_to(ROOT))
+
+
+def new_axes():
+    return plt.subplots(figsize=(5, 3.2), dpi=110)
+
+
+# SIMULATED
+
+def plot_gm(folder):
+    table = measure.read_table(folder / "gm_dc.dat")
     vdiff, current = measure.column(table, "v-sweep"), measure.column(table, "iout")
     gm = np.gradient(current, vdiff)
-    figure, axis = plt.subplots(figsize=(5, 3.2), dpi=110)
+    figure, axis = new_axes()
     axis.plot(vdiff * 1e3, gm * 1e9)
     axis.axhline(0.9 * gm.max() * 1e9, color="grey", linestyle=":")
     axis.set_xlabel("differential input (mV)")
     axis.set_ylabel("gm (nS)")
     axis.set_title("palwell_gm extracted, typical, mid code")
     axis.grid(True, alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(ROOT / "doc/gm_dc.png")
+    save(figure, "gm_dc.png", f"signoff sim signoff/palwell.toml gm_dc, {relative(folder)}")
 
-    trim_folder = run("trim")
-    figure, axis = plt.subplots(figsize=(5, 3.2), dpi=110)
-    for path in sorted(trim_folder.glob("code*.dat"), key=lambda one: int(one.stem[4:])):
+
+def plot_codes(folder):
+    figure, axis = new_axes()
+    for path in sorted(folder.glob("code*.dat"), key=lambda one: int(one.stem[4:])):
         data = measure.read_table(path)
         frequency, gain = measure.column(data, "frequency"), measure.column(data, "gain")
         axis.semilogx(frequency, 20 * np.log10(gain / gain[0]), label=path.stem.replace("code", "code "))
     axis.axhline(-3.01, color="grey", linestyle=":")
-    axis.axvline(5e3, color="grey", linestyle=":")
+    axis.axvline(TARGET_HZ, color="grey", linestyle=":")
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("VOUT / VIN (dB)")
     axis.set_ylim(-40, 3)
     axis.set_title("whole filter, typical (palwell_gm extracted)")
     axis.legend(fontsize=7)
     axis.grid(True, which="both", alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(ROOT / "doc/response.png")
+    save(figure, "response.png", f"signoff sim signoff/palwell.toml trim, {relative(folder)}")
+
+
+def trim_code(folder):
+    found = re.findall(r"^trim_code = (\d+)$", (folder / "command.log").read_text(), re.M)
+    if len(found) != 1:
+        raise PlotError(f"{relative(folder)}/command.log does not give one trim_code")
+    return int(found[0])
+
+
+def plot_trimmed(folders):
+    figure, axis = new_axes()
+    for corner, folder in folders.items():
+        vdd, temp = CORNERS[corner]
+        code = trim_code(folder)
+        # the trim bench keeps its supply runs at 27 C and its temperature runs at 0 and 70 C
+        name = f"v{vdd}.dat" if temp == 27 else f"t{temp}v{vdd}.dat"
+        data = measure.read_table(folder / name)
+        frequency, gain = measure.column(data, "frequency"), measure.column(data, "gain")
+        corner_hz = measure.corner_hz(frequency, gain)
+        axis.semilogx(frequency, 20 * np.log10(gain / gain[0]),
+                      label=f"{corner}, code {code}: {corner_hz / 1e3:.3f} kHz")
+    axis.axhline(-3.01, color="grey", linestyle=":")
+    axis.axvline(TARGET_HZ, color="grey", linestyle=":")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("VOUT / VIN (dB)")
+    axis.set_ylim(-40, 3)
+    axis.set_title("whole filter at each corner's trim code")
+    axis.legend(fontsize=7)
+    axis.grid(True, which="both", alpha=0.3)
+    save(figure, "response_trimmed.png", f"signoff sim signoff/palwell.toml trim, {relative(OUT)}/trim_CORNER at each corner")
+
+
+def plot_noise(folder):
+    table = measure.read_table(folder / "noise_spectrum.dat")
+    frequency, density = measure.column(table, "frequency"), measure.column(table, "inoise_spectrum")
+    band = frequency <= TARGET_HZ
+    total = np.sqrt(np.trapezoid(density[band] ** 2, frequency[band]))
+    figure, axis = new_axes()
+    axis.loglog(frequency, density * 1e6, label=f"10 Hz to 5 kHz: {total * 1e6:.1f} uV rms")
+    axis.axvline(TARGET_HZ, color="grey", linestyle=":")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("input noise (uV/sqrt(Hz))")
+    axis.yaxis.set_major_formatter(FormatStrFormatter("%g"))
+    axis.yaxis.set_minor_formatter(FormatStrFormatter("%g"))
+    axis.set_title("input-referred noise, typical, mid code")
+    axis.legend(fontsize=7)
+    axis.grid(True, which="both", alpha=0.3)
+    save(figure, "noise.png", f"signoff sim benches/datasheet.toml noise_spectrum, {relative(folder)}")
+
+
+# FROM THE MODEL RECORDS
+
+def read_csv(path, columns):
+    """Rows of a record table, numbers as floats; an empty cell (a failed point) stays None."""
+    if not path.is_file():
+        raise FileNotFoundError(path)
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or set(columns) - set(reader.fieldnames):
+            raise PlotError(f"{relative(path)}: the header must hold {', '.join(columns)}")
+        rows = list(reader)
+    if not rows:
+        raise PlotError(f"{relative(path)}: no rows")
+    for row in rows:
+        for column in columns:
+            if column in ("corner", "sweep"):
+                continue
+            try:
+                row[column] = float(row[column]) if row[column] not in ("", None) else None
+            except ValueError:
+                raise PlotError(f"{relative(path)}: unreadable {column} {row[column]!r}") from None
+    return rows
+
+
+def plot_series(rows, x_key, y_key, select, axis):
+    """One line a corner; returns how many points had no value."""
+    missing = 0
+    selected = [row for row in rows if select(row)]
+    if any(row[x_key] is None for row in selected):
+        raise PlotError(f"a row has no {x_key}")
+    for corner in dict.fromkeys(row["corner"] for row in selected):
+        series = sorted((row for row in selected if row["corner"] == corner), key=lambda row: row[x_key])
+        missing += sum(row[y_key] is None for row in series)
+        points = [(row[x_key], row[y_key]) for row in series if row[y_key] is not None]
+        if points:
+            axis.plot(*zip(*points), marker="o", markersize=3, label=corner)
+    if not axis.lines:
+        raise PlotError(f"no {y_key} value to plot")
+    return missing
+
+
+def plot_thd():
+    path = RECORDS / "model_thd.csv"
+    rows = read_csv(path, ["corner", "sweep", "amplitude_vpp", "frequency_hz", "thd_dbc"])
+    sweeps = (("amplitude", "amplitude_vpp", "input amplitude (Vpp)", "thd_amplitude.png", "frequency_hz", "{:g} Hz"),
+              ("frequency", "frequency_hz", "input frequency (Hz)", "thd_frequency.png", "amplitude_vpp", "{:g} Vpp"))
+    for sweep, key, label, name, other, unit in sweeps:
+        held = {row[other] for row in rows if row["sweep"] == sweep}
+        at = f" at {unit.format(held.pop())}" if len(held) == 1 else ""
+        figure, axis = new_axes()
+        missing = plot_series(rows, key, "thd_dbc", lambda row: row["sweep"] == sweep, axis)
+        if sweep == "frequency":
+            axis.set_xscale("log")
+        axis.set_xlabel(label)
+        axis.set_ylabel("THD (dBc)")
+        axis.set_title(f"THD against {sweep}{at}, behavioural model", fontsize=10)
+        axis.legend(fontsize=7)
+        axis.grid(True, which="both", alpha=0.3)
+        note = f", {missing} failed points not shown" if missing else ""
+        save(figure, name, f"{relative(path)}{note}")
+        if missing:
+            print(f"plots.py: {relative(path)} has {missing} {sweep} points without a value")
+
+
+def plot_trim_table():
+    path = RECORDS / "model_trim_table.csv"
+    rows = read_csv(path, ["corner", "code", "corner_hz"])
+    for row in rows:
+        row["corner_khz"] = None if row["corner_hz"] is None else row["corner_hz"] / 1e3
+    figure, axis = new_axes()
+    missing = plot_series(rows, "code", "corner_khz", lambda row: True, axis)
+    axis.axhline(TARGET_HZ / 1e3, color="grey", linestyle=":")
+    axis.set_xlabel("trim code")
+    axis.set_ylabel("-3 dB corner (kHz)")
+    axis.set_title("corner frequency against trim code, behavioural model", fontsize=10)
+    axis.legend(fontsize=7)
+    axis.grid(True, alpha=0.3)
+    note = f", {missing} failed points not shown" if missing else ""
+    save(figure, "trim_table.png", f"{relative(path)}{note}")
+    if missing:
+        print(f"plots.py: {relative(path)} has {missing} codes without a value")
+
+
+def main():
+    failures = []
+    for maker, name in ((plot_thd, "thd_amplitude.png and thd_frequency.png were"), (plot_trim_table, "trim_table.png was")):
+        try:
+            maker()
+        except FileNotFoundError as error:
+            failures.append(f"{relative(Path(error.args[0]))} is not there, so {name} not made")
+            print(f"plots.py: {failures[-1]}")
+        except PlotError as error:
+            failures.append(f"{error}, so {name} not made")
+            print(f"plots.py: {failures[-1]}")
+
+    with ThreadPoolExecutor(3) as pool:
+        folders = dict(zip(RUNS, pool.map(lambda item: run(*item), RUNS)))
+    plot_gm(folders[RUNS[0]])
+    plot_noise(folders[RUNS[1]])
+    trims = {corner: folders[("signoff/palwell.toml", "trim", corner)] for corner in CORNERS}
+    plot_codes(trims["typical"])
+    plot_trimmed(trims)
+
+    for failure in failures:
+        print(f"plots.py: {failure}", file=sys.stderr)
+    return 1 if failures else 0
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        sys.exit(main())
+    except (PlotError, measure.MeasureError, subprocess.CalledProcessError) as error:
+        sys.exit(f"plots.py: {error}")

@@ -1,0 +1,137 @@
+#!/usr/bin/env python3
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+SETTLE_BAND = 0.01
+SWING_BAND = 0.05
+SWING_CENTRE_V = 0.9
+
+
+# START-UP
+
+def arrival(time, signal, band=1e-3):
+    """Time after which the signal stays within band of its final value."""
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    final = signal[-1]
+    if abs(final) < 1e-6:
+        raise MeasureError("the source never comes up")
+    outside = np.nonzero(np.abs(signal - final) > band * abs(final))[0]
+    return time[outside[-1] + 1] if len(outside) else time[0]
+
+
+def settle_time(time, signal, start, band=SETTLE_BAND):
+    """Seconds from start until the signal stays within band of its final value.
+
+    The final value is the mean of the last tenth of the record, which must be flat to a tenth of the band,
+    or the record is too short to say.
+    """
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    if len(time) < 20 or np.any(np.diff(time) <= 0):
+        raise MeasureError("the record needs at least 20 points in rising time order")
+    if not time[0] <= start < time[-1]:
+        raise MeasureError(f"the start {start:.4g} s lies outside the record")
+    tail = time >= time[-1] - 0.1 * (time[-1] - start)
+    final = np.mean(signal[tail])
+    limit = band * abs(final)
+    if limit <= 0:
+        raise MeasureError("the final value is zero, so there is no band to settle into")
+    if np.ptp(signal[tail]) > limit / 10:
+        raise MeasureError(f"the signal still moves by {np.ptp(signal[tail]) * 1e3:.3g} mV over the last "
+                           f"{(time[-1] - time[tail][0]) * 1e6:.0f} us: it never settles inside the record")
+    outside = np.nonzero((np.abs(signal - final) > limit) & (time >= start))[0]
+    if not len(outside):
+        return 0.0
+    last = outside[-1]
+    before, after = abs(signal[last] - final) - limit, abs(signal[last + 1] - final) - limit
+    share = before / (before - after)
+    return time[last] + share * (time[last + 1] - time[last]) - start
+
+
+def startup_us(table):
+    """Start-up time in us, from VDD and IBIAS both up to VOUT within 1 % of its final value."""
+    time = measure.column(table, "time")
+    start = max(arrival(time, measure.column(table, "vdd")), arrival(time, measure.column(table, "ptat")))
+    vout = measure.column(table, "vout")
+    shift = vout[-1] - measure.column(table, "vin")[-1]
+    if not 0.2 < shift < 1.5:
+        raise MeasureError(f"VOUT ends {shift:.3f} V from VIN, not one follower shift above it: the filter did not come up")
+    return settle_time(time, vout, start) * 1e6
+
+
+# OUTPUT SWING
+
+def rising_sweep(vin, vout, step=2e-3):
+    """The rising part of an input ramp that runs down and then up, resampled on an even grid of VIN."""
+    vin, vout = np.asarray(vin, float), np.asarray(vout, float)
+    low, high = int(np.argmin(vin)), int(np.argmax(vin))
+    if high - low < 5:
+        raise MeasureError("the input does not ramp up after its lowest point")
+    vin, vout = vin[low:high + 1], vout[low:high + 1]
+    if np.any(np.diff(vin) <= 0):
+        raise MeasureError("the input does not rise steadily from its lowest point to its highest")
+    grid = np.arange(vin[0], vin[-1], step)
+    return grid, np.interp(grid, vin, vout)
+
+
+def swing_edges(vin, vout, centre=SWING_CENTRE_V, band=SWING_BAND):
+    """VOUT at the two ends of the input range where dVOUT/dVIN stays within band of its value at centre."""
+    order = np.argsort(vin)
+    vin, vout = np.asarray(vin, float)[order], np.asarray(vout, float)[order]
+    if len(vin) < 5 or not vin[0] < centre < vin[-1]:
+        raise MeasureError(f"the sweep must pass {centre} V with at least five points")
+    gain = np.gradient(vout, vin)
+    reference = np.interp(centre, vin, gain)
+    if reference <= 0:
+        raise MeasureError(f"the gain at {centre} V is {reference:.3g}: sign or connection is wrong")
+    error = np.abs(gain / reference - 1)
+    middle = int(np.argmin(np.abs(vin - centre)))
+    edges = []
+    for step in (-1, 1):
+        index = middle
+        while 0 <= index + step < len(vin) and error[index + step] <= band:
+            index += step
+        if index + step < 0 or index + step >= len(vin):
+            raise MeasureError("the gain stays within the band up to the end of the sweep: widen the sweep")
+        inside, outside = index, index + step
+        share = (band - error[inside]) / (error[outside] - error[inside])
+        edges.append(np.interp(vin[inside] + share * (vin[outside] - vin[inside]), vin, vout))
+    return edges[0], edges[1], reference
+
+
+# COMMAND LINE
+
+def main(argv):
+    if len(argv) < 3:
+        raise MeasureError("usage: datasheet.py startup LABEL=TABLE [LABEL=TABLE ...] | swing TABLE")
+    kind = argv[1]
+    if kind == "startup":
+        runs = [word.partition("=") for word in argv[2:]]
+        if any(not label or not path for label, _, path in runs):
+            raise MeasureError("give each power-up order as LABEL=TABLE")
+        times = {label: startup_us(measure.read_table(path)) for label, _, path in runs}
+        for label, value in times.items():
+            print(f"startup_{label}_us = {value:.1f}")
+        worst = max(times, key=times.get)
+        print(f"startup_us = {times[worst]:.1f}")
+        print(f"datasheet.py: the slower power-up order is {worst}", file=sys.stderr)
+    elif kind == "swing":
+        table = measure.read_table(argv[2])
+        low, high, gain = swing_edges(*rising_sweep(measure.column(table, "vin"), measure.column(table, "vout")))
+        print(f"swing_low_v = {low:.3f}")
+        print(f"swing_high_v = {high:.3f}")
+        print(f"dc_gain = {gain:.4f}")
+    else:
+        raise MeasureError(f"unknown figure kind {kind}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except MeasureError as error:
+        sys.exit(f"datasheet.py: {error}")

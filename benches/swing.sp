@@ -1,0 +1,26 @@
+* swing: output level range of the whole filter at mid code, and its output resistance
+.include host.sp
+
+VDD  vdd 0 {vdd}
+IPT  0 ptat 1
+
+* INPUT RAMP
+* 0.1 V/ms, so VOUT lags by the filter's 45 us delay, under 5 mV. The ramp runs down from 0.9 V
+* first, because a DC sweep at ss and 0 C falls into gmin stepping at every point.
+.param vlow=0.05 rate=100 tlow={0.2m + (0.9 - vlow)/rate}
+VSRC vsrc 0 PWL(0 0.9 0.2m 0.9 {tlow} {vlow} {tlow + (vdd - vlow)/rate} {vdd})
+
+* TEST CURRENT
+IOUT 0 vout DC 0 AC 1
+
+.control
+save v(vin) v(vout)
+set wr_singlescale
+set wr_vecnames
+tran 5u 44.5m 0 5u
+wrdata swing.dat v(vin) v(vout)
+ac lin 1 1k 1k
+let rout_kohm = mag(v(vout))/1e3
+print rout_kohm
+.endc
+.end

@@ -1,0 +1,231 @@
+import math
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests/cases"
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
+import model_records  # noqa: E402
+
+
+def record(frequency, periods, tones, points=1000):
+    """Time and signal of whole periods at an even step; tones are {multiple of the frequency: amplitude}."""
+    time = np.arange(periods * points + 1) / (frequency * points)
+    return time, 0.9 + sum(amplitude * np.sin(2 * np.pi * multiple * frequency * time + 0.3 * multiple)
+                           for multiple, amplitude in tones.items())
+
+
+# MODEL PARAMETERS
+
+def test_read_params_gives_both_cards_and_the_capacitances():
+    model = model_records.read_params(CASES / "model_params.spice")
+    assert model["cards"]["t"]["i1"] == pytest.approx(9.636521e-09)
+    assert model["cards"]["q"]["i1"] == pytest.approx(3.972276e-09)
+    assert model["cards"]["t"]["fmirror"] == pytest.approx(1.874609e5)
+    assert model["c1"] == pytest.approx(5.054728e-12)
+    assert model["c2"] == pytest.approx(5.054688e-12)
+
+
+def test_card_line_reads_back_unchanged(tmp_path):
+    model = model_records.read_params(CASES / "model_params.spice")
+    lines = [model_records.card_line(model_records.MODELS[key], card) for key, card in model["cards"].items()]
+    path = tmp_path / "params.spice"
+    path.write_text("\n".join([*lines, f".param c1={model['c1']} c2={model['c2']}"]) + "\n")
+    again = model_records.read_params(path)
+    for key in model_records.MODELS:
+        assert again["cards"][key] == pytest.approx(model["cards"][key], rel=1e-6)
+
+
+@pytest.mark.parametrize("name", ["model_params_garbled.spice", "model_params_one_card.spice", "no_such_file.spice"])
+def test_read_params_rejects_a_garbled_or_missing_file(name):
+    with pytest.raises(model_records.RecordError):
+        model_records.read_params(CASES / name)
+
+
+def test_read_params_rejects_an_unread_line(tmp_path):
+    path = tmp_path / "params.spice"
+    path.write_text((CASES / "model_params.spice").read_text() + "c3 outf 0 1p\n")
+    with pytest.raises(model_records.RecordError):
+        model_records.read_params(path)
+
+
+# BENCH LOGS
+
+def test_read_figures_takes_the_named_lines():
+    figures = model_records.read_figures(CASES / "bench_post.log")
+    assert figures == {"thd_dbc": -38.61, "well_margin_mv": 432.0}
+
+
+def test_read_figures_rejects_a_garbled_value_and_a_missing_log():
+    with pytest.raises(model_records.RecordError):
+        model_records.read_figures(CASES / "bench_garbled.log")
+    with pytest.raises(model_records.RecordError):
+        model_records.read_figures(CASES / "no_such.log")
+
+
+def test_figure_fails_when_absent():
+    with pytest.raises(model_records.RecordError):
+        model_records.figure({"well_margin_mv": 432.0}, "thd_dbc", "post.log")
+
+
+# TRIM SCALING
+
+def test_tail_ratios_of_a_ramp():
+    ratios = model_records.tail_ratios(measure.read_table(CASES / "dac_ramp.dat"))
+    assert ratios[16] == pytest.approx((1.0, 1.0))
+    assert ratios[0] == pytest.approx((93 / 125, 40 / 56))
+    assert ratios[31] == pytest.approx((155 / 125, 71 / 56))
+
+
+def test_tail_ratios_reject_a_missing_code_and_a_garbled_table():
+    with pytest.raises(model_records.RecordError):
+        model_records.tail_ratios(measure.read_table(CASES / "dac_missing_code.dat"))
+    with pytest.raises(measure.MeasureError):
+        model_records.tail_ratios(measure.read_table(CASES / "garbled.dat"))
+
+
+def test_tail_ratios_reject_a_dead_tail(tmp_path):
+    lines = (CASES / "dac_ramp.dat").read_text().splitlines()
+    lines[4] = "3 0 4.3e-09"
+    path = tmp_path / "dac.dat"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(model_records.RecordError):
+        model_records.tail_ratios(measure.read_table(path))
+
+
+def test_scaled_card_scales_the_currents_and_the_mirror_only():
+    card = {"i1": 1e-9, "i2": 2e-9, "i3": 3e-9, "i4": 4e-9, "i5": 5e-9, "w": 0.08, "fmirror": 2e5, "go": 1e-10, "cin": 8e-15}
+    scaled = model_records.scaled_card(card, 0.75)
+    assert [scaled[name] for name in ("i1", "i5", "fmirror")] == pytest.approx([0.75e-9, 3.75e-9, 1.5e5])
+    assert [scaled[name] for name in ("w", "go", "cin")] == [0.08, 1e-10, 8e-15]
+    for ratio in (0, -1, float("nan")):
+        with pytest.raises(model_records.RecordError):
+            model_records.scaled_card(card, ratio)
+
+
+# SPECTRA
+
+def test_spectrum_levels_floor_and_spur():
+    frequency, periods = 1e3, 20
+    time, signal = record(frequency, periods, {1: 0.15, 2: 0.0015, 3: 0.15e-3})
+    # a tone of 1e-6 in every bin between the harmonics, one of them larger as the spur
+    for index in range(1, 10 * periods):
+        if index % periods:
+            signal = signal + (3e-5 if index == 47 else 0.15e-6) * np.cos(2 * np.pi * index * frequency / periods * time)
+    found = model_records.spectrum(time, signal, frequency, periods, harmonics=range(2, 11))
+    assert found["harmonics"][2] == pytest.approx(-40, abs=0.05)
+    assert found["harmonics"][3] == pytest.approx(-60, abs=0.05)
+    assert found["harmonics"][4] < -150
+    assert found["floor_dbc"] == pytest.approx(-120, abs=0.1)
+    assert found["spur_dbc"] == pytest.approx(20 * math.log10(3e-5 / 0.15), abs=0.05)
+    assert found["spur_hz"] == pytest.approx(47 * frequency / periods)
+
+
+def test_spectrum_picks_the_larger_spur_in_both_orders():
+    frequency, periods = 1e3, 10
+    for low, high in ((1e-4, 1e-3), (1e-3, 1e-4)):
+        time, signal = record(frequency, periods, {1: 0.1})
+        signal = signal + low * np.sin(2 * np.pi * 1.3 * frequency * time) + high * np.sin(2 * np.pi * 2.6 * frequency * time)
+        found = model_records.spectrum(time, signal, frequency, periods)
+        assert found["spur_hz"] == pytest.approx(1.3e3 if low > high else 2.6e3)
+        assert found["spur_dbc"] == pytest.approx(20 * math.log10(max(low, high) / 0.1), abs=0.05)
+
+
+def test_spectrum_uses_the_last_periods_only():
+    frequency = 1e3
+    time, signal = record(frequency, 30, {1: 0.1, 2: 0.001})
+    signal = np.where(time < 10 / frequency, signal + 0.05 * np.sin(2 * np.pi * 3 * frequency * time), signal)
+    found = model_records.spectrum(time, signal, frequency, 20)
+    assert found["harmonics"][2] == pytest.approx(-40, abs=0.05)
+    assert found["harmonics"][3] < -150
+
+
+def test_spectrum_rejects_a_short_record_and_broken_inputs():
+    frequency = 1e3
+    time, signal = record(frequency, 10, {1: 0.1})
+    with pytest.raises(measure.MeasureError):
+        model_records.spectrum(time, signal, frequency, 20)
+    with pytest.raises(measure.MeasureError):
+        model_records.spectrum(time, signal, frequency, 7.5)
+    with pytest.raises(measure.MeasureError):
+        model_records.spectrum(time[::-1], signal, frequency, 10)
+    with pytest.raises(measure.MeasureError):
+        model_records.spectrum(time, signal[:-1], frequency, 10)
+    with pytest.raises(measure.MeasureError):
+        model_records.spectrum(time, np.full(len(time), 0.9), frequency, 10)
+
+
+def test_harmonic_dbc_known_levels_and_no_fundamental():
+    time, signal = record(1e3, 3, {1: 0.15, 2: 0.015, 3: 0.0015})
+    assert model_records.harmonic_dbc(time, signal, 1e3, 2, 2) == pytest.approx(-20, abs=0.05)
+    assert model_records.harmonic_dbc(time, signal, 1e3, 2, 3) == pytest.approx(-40, abs=0.05)
+    with pytest.raises(measure.MeasureError):
+        model_records.harmonic_dbc(time, np.full(len(time), 0.9), 1e3, 2, 2)
+    with pytest.raises(measure.MeasureError):
+        model_records.harmonic_dbc(time, signal, 1e3, 4, 2)
+
+
+# PICKING AND WRITING
+
+def test_worst_takes_the_highest_in_both_orders_and_passes_over_failures():
+    low, high = {"thd_dbc": -60.0, "name": "low"}, {"thd_dbc": -45.0, "name": "high"}
+    failed = {"thd_dbc": None, "name": "failed"}
+    assert model_records.worst([low, high, failed], "thd_dbc")["name"] == "high"
+    assert model_records.worst([failed, high, low], "thd_dbc")["name"] == "high"
+    with pytest.raises(model_records.RecordError):
+        model_records.worst([failed], "thd_dbc")
+
+
+def test_write_csv_leaves_a_failed_value_empty(tmp_path):
+    path = tmp_path / "table.csv"
+    rows = [{"corner": "typical", "code": 0, "corner_hz": 3634.2}, {"corner": "typical", "code": 1, "corner_hz": None},
+            {"corner": "typical", "code": 2, "corner_hz": 0.0}]
+    model_records.write_csv(path, ["corner", "code", "corner_hz"], rows)
+    assert path.read_text().splitlines() == ["corner,code,corner_hz", "typical,0,3634.2", "typical,1,", "typical,2,0"]
+
+
+def test_write_csv_rejects_an_unknown_column_and_a_value_that_is_not_finite(tmp_path):
+    with pytest.raises(model_records.RecordError):
+        model_records.write_csv(tmp_path / "a.csv", ["corner"], [{"corner": "typical", "code": 3}])
+    with pytest.raises(model_records.RecordError):
+        model_records.write_csv(tmp_path / "b.csv", ["corner_hz"], [{"corner_hz": float("nan")}])
+
+
+def test_a_failure_is_listed_and_makes_the_record_fail(tmp_path, capsys):
+    log = model_records.Log()
+
+    def broken():
+        raise measure.MeasureError("the response never falls 3 dB inside the sweep")
+
+    assert log.attempt("model corner at typical, code 3", broken) is None
+    assert log.attempt("transistor corners", lambda: sys.exit("trim.py: ngspice failed in codes.sp")) is None
+    assert log.attempt("model corner at typical, code 4", lambda: 4012.0) == 4012.0
+    status = model_records.finish(log, tmp_path / "record", ["# Record", ""], ["code", "corner_hz"],
+                                  [{"code": 3, "corner_hz": None}, {"code": 4, "corner_hz": 4012.0}])
+    text = (tmp_path / "record.md").read_text()
+    assert status == 1
+    assert "- model corner at typical, code 3, failed: `the response never falls 3 dB inside the sweep`" in text
+    assert "- transistor corners, failed: `trim.py: ngspice failed in codes.sp`" in text
+    assert (tmp_path / "record.csv").read_text().splitlines() == ["code,corner_hz", "3,", "4,4012"]
+
+
+# NGSPICE
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_an_ngspice_error_fails_the_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(model_records, "RUNS", tmp_path)
+    with pytest.raises(model_records.RecordError, match="ngspice failed"):
+        model_records.run_ngspice(tmp_path, "broken", "* broken\nR1 a 0 1k\nXU a 0 no_such_cell\n.end\n", "typical")
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_a_run_without_its_table_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(model_records, "RUNS", tmp_path)
+    deck = "* no table\nV1 a 0 1\nR1 a 0 1k\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(measure.MeasureError):
+        model_records.run_ngspice(tmp_path, "quiet", deck, "typical")
