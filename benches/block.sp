@@ -1,9 +1,8 @@
-* host of one transconductor: bias, trim, ladder, servo and output follower as gm2 sits in the filter, INP swept about INN
+* host of one transconductor: bias, trim, ladder and servo as gm2 sits in the filter, INP swept about INN
 .include ../cells/palwell_bias.spice
 .include ../cells/palwell_trim.spice
 .include ../cells/palwell_ladder.spice
 .include ../cells/palwell_servo.spice
-.include ../cells/palwell_follower.spice
 
 * BIAS AND TRIM PINS
 BIB  vdd ibias I={100n*(temper+273.15)/300.15}
@@ -26,8 +25,6 @@ xbias   ibias vbn vbf vdd 0 palwell_bias
 xtrim   vbn trim4 trim3 trim2 trim1 trim0 vbt vbq vdd 0 palwell_trim
 xladder inp inn vbn vlg w2p w1p w0 w1n w2n vbf vdd 0 palwell_ladder
 xservo  inn w1p w1n vlg vbt vdd 0 palwell_servo
-xfollow inn fout vbf vdd 0 palwell_follower
-CF      fout 0 2p
 
 * SOLVER HINT
 * the servo's output and mirror diode: from zero, the first point of the sweep can settle on a false
