@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BEGIN, END = "<!-- rows: begin -->", "<!-- rows: end -->"
 SOURCES = {
     "palwell": "extracted palwell_gm, other blocks schematic",
-    "palwell_gm": "extracted palwell_gm",
+    "palwell_gm": "extracted palwell_gm alone",
 }
 
 
@@ -111,7 +111,7 @@ def table(configs, build):
                 lines.append(f"| {row} | {limit_text(spec)} | | | | {spec.get('unit', '')} | | {status.get(row, 'not run')} |")
                 continue
             least, typical, greatest = spread(values[row])
-            source = {"model": "model and transistors", "rules": "drawn layout"}.get(spec["figure"].split(".")[0], SOURCES[name])
+            source = {"model": "model fitted to extracted palwell_gm", "rules": "drawn layout"}.get(spec["figure"].split(".")[0], SOURCES[name])
             lines.append(f"| {row} | {limit_text(spec)} | {number(least)} | {number(typical)} | {number(greatest)} | "
                          f"{units[row]} | {source} | {status.get(row, 'not judged')} |")
     return lines

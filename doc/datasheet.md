@@ -69,17 +69,68 @@ wcs) and fast_hot (ff, 3.6 V, 70 C, bcs). Rows with their own settings add 3.0 V
 
 ## Specification rows
 
-FILL_ROWS_INTRO
+Every figure in the table comes from one run of `.ci/run` on a clean clone of commit 1beb813 on 2026-12-24,
+which took 17.5 min on 8 cores. `signoff run` ended in SIGNOFF PASS on both configurations:
+`signoff/palwell.toml` (the filter, 30 of 30 rows, both planted circuit faults caught) and
+`signoff/palwell_gm.toml` (the drawn core alone, with DRC, LVS and extraction). Every bench of the filter
+simulates palwell_gm from its extracted layout and the other blocks from their schematics with estimated
+wire loads. Least and greatest are taken over the three corners, the row's own settings and, for a
+mismatch row, its 30 samples. Typical is the typical corner at the row's own settings, and is left blank
+for a mismatch row. The status is the one that `signoff` gave.
 
 <!-- rows: begin -->
+Written by `python3 doc/rows.py` from the clean-clone run of .ci/run on commit 1beb813 on 2026-12-24.
+
+| Row | Limit | Least | Typical | Greatest | Unit | From | Status |
+|---|---|---|---|---|---|---|---|
+| linear_range | at least 150 | 175.9 | 188 | 207.3 | mV | extracted palwell_gm, other blocks schematic | pass |
+| linear_range_stretch | at least 200 (stretch) | 175.9 | 188 | 207.3 | mV | extracted palwell_gm, other blocks schematic | missed (stretch) |
+| thd | at most -35 | -64.56 | -62.72 | -61.73 | dBc | extracted palwell_gm, other blocks schematic | pass |
+| thd_stretch | at most -40 (stretch) | -64.56 | -62.72 | -61.73 | dBc | extracted palwell_gm, other blocks schematic | met (stretch) |
+| well_bias | at least 0 | 216.8 | 256 | 316.2 | mV | extracted palwell_gm, other blocks schematic | pass |
+| corner_supply | at most 3 | 0.191 | 0.489 | 0.493 | % | extracted palwell_gm, other blocks schematic | pass |
+| corner_temperature | at most 10 | 0.258 | 0.67 | 0.67 | % | extracted palwell_gm, other blocks schematic | pass |
+| corner_untrimmed | none (stretch) | 3.307 | 3.307 | 13.05 | % | extracted palwell_gm, other blocks schematic | measured (stretch) |
+| noise | at most 200 | 77.77 | 79.19 | 82.5 | uV | extracted palwell_gm, other blocks schematic | pass |
+| offset | at most 10 | 4.002 | 4.002 | 4.002 | mV | extracted palwell_gm, other blocks schematic | pass |
+| power | at most 10 | 4.65 | 4.65 | 4.65 | uW | extracted palwell_gm, other blocks schematic | pass |
+| model_corner | at most 3 | 0.555 | 0.63 | 0.666 | % | model fitted to extracted palwell_gm | pass |
+| function | at least 18 | 22.97 | 25.26 | 27.44 | dB | extracted palwell_gm, other blocks schematic | pass |
+| function_typical | 22 to 26 | 25.26 | 25.26 | 25.26 | dB | extracted palwell_gm, other blocks schematic | pass |
+| stability | at most 10 | 4.34 | 4.35 | 4.37 | % | extracted palwell_gm, other blocks schematic | pass |
+| servo_stability | at most 10 | 0 | 0 | 0 | % | extracted palwell_gm, other blocks schematic | pass |
+| well_bias_hf | at least 0 | 133.7 | 168.4 | 227 | mV | extracted palwell_gm, other blocks schematic | pass |
+| well_bias_hf_hot_low_supply | at least 0 | 188.4 | 204.6 | 227 | mV | extracted palwell_gm, other blocks schematic | pass |
+| well_bias_hf_top_code | at least 0 | 132.5 | 169.4 | 230.5 | mV | extracted palwell_gm, other blocks schematic | pass |
+| thd_hot_low_supply | at most -35 | -64.61 | -63.02 | -61.79 | dBc | extracted palwell_gm, other blocks schematic | pass |
+| thd_hot_low_supply_stretch | at most -40 (stretch) | -64.61 | -63.02 | -61.79 | dBc | extracted palwell_gm, other blocks schematic | met (stretch) |
+| well_bias_hot_low_supply | at least 0 | 276.2 | 294.5 | 316 | mV | extracted palwell_gm, other blocks schematic | pass |
+| linear_range_mismatch | at least 150 | 151.7 |  | 206.9 | mV | extracted palwell_gm, other blocks schematic | pass |
+| servo_range | 0.6 to 1.4 | 0.824 | 0.874 | 0.965 | V | extracted palwell_gm, other blocks schematic | pass |
+| pair_spacing | 1.2 to 1.5 | 1.335 | 1.34 | 1.34 |  | extracted palwell_gm, other blocks schematic | pass |
+| pair_spacing_spread | at most 10 | 2.803 | 3.002 | 3.161 | % | extracted palwell_gm, other blocks schematic | pass |
+| trim_low_end | 0.734 to 0.766 | 0.7439 | 0.744 | 0.7443 |  | extracted palwell_gm, other blocks schematic | pass |
+| trim_high_end | 1.234 to 1.266 | 1.24 | 1.24 | 1.24 |  | extracted palwell_gm, other blocks schematic | pass |
+| trim_weights | at most 10 | 0.0526 | 0.066 | 0.0722 | % | extracted palwell_gm, other blocks schematic | pass |
+| trim_monotonic | at least 0.5 | 0.9937 | 0.9937 | 0.9983 |  | extracted palwell_gm, other blocks schematic | pass |
+| trim_ratio | at most 2 | 0.0382 | 0.0798 | 0.2068 | % | extracted palwell_gm, other blocks schematic | pass |
+| rhigh_noise | at least 5 | 9.242 | 10.49 | 11.54 | uV | extracted palwell_gm, other blocks schematic | pass |
+| model_offset_spread | at most 10 | 0.78 | 0.89 | 1.05 | % | model fitted to extracted palwell_gm | pass |
+| model_spacing | 1.2 to 1.5 | 1.284 | 1.296 | 1.297 |  | model fitted to extracted palwell_gm | pass |
+| linear_range | at least 150 | 175.9 | 188 | 207.3 | mV | extracted palwell_gm alone | pass |
+| latchup_tie_distance | at most 20 | 6.75 | 6.75 | 6.75 | um | drawn layout | pass |
+| wide_line_space | at least 1 | 1.25 | 1.25 | 1.25 |  | drawn layout | pass |
 <!-- rows: end -->
 
-FILL_ROWS_AFTER
+The trim bench chose code 18 at typical, 26 at slow_cold and 11 at fast_hot. The rejection rows hold after
+either power-up order, which give the same figure. The planted faults are caught: a wrong bit weight in the
+trim DAC by `trim_weights`, two well taps of one pair swapped in schematic and layout alike by
+`model_offset_spread`, and a pair well merged with its neighbour in the layout by LVS.
 
 ## Beyond the rows
 
 These figures come from `make datasheet-figures` (record `doc/records/datasheet_figures.md`, written on
-2026-12-24 at commit a3d269a with the benches of this change in the working tree) and from the trim table of
+2026-12-24 at commit a3d269a, whose working tree held these benches before they were committed) and from the trim table of
 the model (`doc/records/model_trim_table.md`). They are measured at the mid code, palwell_gm extracted, and no
 row judges them.
 
@@ -102,11 +153,88 @@ simulated, and one would take its current from the follower's 500 nA bias.
 
 ## Transconductor and model
 
-FILL_MODEL
+Each pair steers its tail current between the two drains as tanh((V+ - V- - d)/w), and the five offsets d
+come from the well difference of each pair. The pairs bench takes the five pairs of one transconductor apart
+on the real bias, ladder and servo. It gives a single pair's transfer width w (the tail current over twice
+the steepest slope) and the mean gap between neighbouring balance points. These figures come from the CI run
+above.
+
+| Corner | w | Spacing | Spacing / w | Spread |
+|---|---|---|---|---|
+| typical | 86.0 mV | 115.3 mV | 1.340 | 3.0 % |
+| slow_cold | 79.3 mV | 106.2 mV | 1.339 | 2.8 % |
+| fast_hot | 97.4 mV | 130.0 mV | 1.335 | 3.2 % |
+
+### Behavioural model
+
+`model/palwell_gm.va` is Verilog-A for OpenVAF, with ports INP, INN, OUT and the two well references WA and
+WB. Its output current is
+
+    I(OUT) = sum over k of I_k tanh((V(INP) - V(INN) - d_k) / w), less go (V(OUT) - vout0)
+
+where the near drains' share reaches OUT through a first-order mirror pole fmirror. Each input has cin to
+ground, cgw to the wells, whose voltage is kwell times the mean of V(WA) and V(WB), and cdiff to the other
+input. OUT has cout to ground. `model/palwell_filter.spice` joins three of them as in the filter, with WA on
+V1 and WB on OUTF, and the two capacitors c1 and c2.
+
+The model bench fits every parameter at each corner of the CI run from the extracted palwell_gm in its block
+host (bias, trim, ladder, servo and output follower):
+
+- d_k, I_k and w from a DC sweep of the input, fitting the current and its slope, for a transconductor on
+  VBT (gm1 and gm2) and one on VBQ (gm3);
+- cin, cgw and cdiff from the pin currents of a differential and a common-mode AC run at 5 kHz;
+- cout and go from an AC run on the output, and fmirror from the phase of the output current;
+- c1 and c2 as the kit capacitor measured at the corner, plus the wire loads of the top netlist and the
+  gates of the ladder feet, servo replica and output follower on each node.
+
+The model then runs the behavioural filter at code 16 beside the transistor filter at the same corner.
+
+| Figure (VBT transconductor) | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| w | 88.0 mV | 80.9 mV | 100.4 mV |
+| offsets d_1 to d_5 | -221, -108, 5, 119, 235 mV | -204, -100, 4, 109, 216 mV | -249, -121, 7, 136, 267 mV |
+| I_k | 8.9 to 9.7 nA | 8.0 to 8.7 nA | 10.3 to 11.3 nA |
+| fitted spacing / w | 1.296 | 1.297 | 1.284 |
+| departure from even spacing | 0.89 % | 0.78 % | 1.05 % |
+| cgw, cin, cdiff | 116, 8.3, 14.6 fF | 117, 8.3, 13.4 fF | 115, 8.3, 15.6 fF |
+| cout, go | 34.7 fF, 185 pS | 34.9 fF, 177 pS | 34.5 fF, 196 pS |
+| fmirror (VBT, VBQ) | 187, 121 kHz | 184, 118 kHz | 190, 123 kHz |
+| c1 | 5.055 pF | 5.551 pF | 4.560 pF |
+| corner, model and transistors | 4865 and 4835 Hz | 4359 and 4335 Hz | 5480 and 5444 Hz |
+| corner_error_pct | 0.63 % | 0.56 % | 0.67 % |
+
+The fit takes one width for all five pairs over the whole sweep, and that width is 2 to 3 % above the pairs
+bench's. At typical the model's gm at zero input is about 0.9 % above the transistors', the same size as the
+corner error (`doc/notes/model-gm-fit.md`).
+
+The long records run the behavioural filter with the parameters of model bench runs made on 2026-12-24 at
+commit a3d269a, whose working tree held the record scripts before they were committed, and compare one point
+each with the transistors:
+
+| Record | Model | Transistors | Point |
+|---|---|---|---|
+| `doc/records/model_thd.md` | -63.1 dBc | -62.7 dBc | THD, typical, 300 mVpp, 1 kHz |
+| `doc/records/model_trim_table.md` | 3620 and 6032 Hz | 3649 and 5924 Hz | corner at codes 0 and 31, typical |
+| `doc/records/model_spectrum.md` | -76.0 and -63.4 dBc | -63.0 and -74.9 dBc | harmonics 2 and 3, typical, 300 mVpp, 1 kHz |
+
+Across the corners the model's THD at 300 mVpp and 1 kHz lies between -68.3 and -59.8 dBc, and at 1.5 Vpp
+between -50.4 and -40.5 dBc. The model's corner spans 3620 to 6032 Hz over the codes at typical, 3242 to 5405
+Hz at slow_cold and 4079 to 6792 Hz at fast_hot, so every corner has codes on both sides of 5 kHz.
 
 ## Power-up
 
-FILL_POWERUP
+The response bench powers up twice at every corner: with IBIAS arriving 200 us after VDD, and with VDD and
+IBIAS ramped together over 1 ms. It prints `powerup_margin_mv`, the least reverse bias of any pair source or
+drain against its well, and of each follower drain, up to the start of the tones. In the CI run it was -340
+and -239 mV at typical, -393 and -302 mV at slow_cold, and -266 and -148 mV at fast_hot, each time at the
+source of gm1's pair 2.
+
+So a pair junction does go forward during power-up. It happens before the bias is up. With no ladder current
+the wells sit near ground, while the pair sources, whose tails are off, float up to 0.4 V through the tails'
+leakage and gate coupling. A pair source is fed only by its own tail, so the current through that junction
+can never exceed the tail current, 9 nA at the mid code at typical and about 13 nA at most (code 31 at
+fast_hot). Before the bias turns on it is the tail's leakage. In every run the margin turns positive as the
+bias comes up and stays positive to the end of power-up, and the well-bias rows hold it in operation.
 
 ## Layout
 
@@ -118,8 +246,40 @@ N+ area within 6.75 um of a tie.
 
 ## Plots
 
-FILL_PLOTS
+Every plot is written by `make plots` (`doc/plots.py`, and `layout/plot.py` for the layout), and each names
+the run that made it at its foot. The transistor plots are of the typical corner unless they say otherwise,
+with palwell_gm extracted.
+
+| Plot | What it shows |
+|---|---|
+| ![response at the chosen codes](response_trimmed.png) | gain from VIN to VOUT at each corner with the code that the trim bench chose there |
+| ![response near the chosen code](response.png) | gain at the typical corner near its chosen code |
+| ![gm against input](gm_dc.png) | gm of one transconductor against its differential input, with the 10 % band |
+| ![noise](noise.png) | input-referred noise density from `.noise` |
+| ![THD against amplitude](thd_amplitude.png) | THD of the behavioural filter against amplitude at 1 kHz, from `doc/records/model_thd.csv` |
+| ![THD against frequency](thd_frequency.png) | THD of the behavioural filter against frequency at 300 mVpp, from the same record |
+| ![trim table](trim_table.png) | corner of the behavioural filter at every code and corner, from `doc/records/model_trim_table.csv` |
+| ![layout](palwell_gm_layout.png) | the drawn palwell_gm |
 
 ## Not met and not run
 
-FILL_OPEN
+- The stretch linear range of ±200 mV is missed. The best figure is 175.9 mV at slow_cold, after three
+  recorded attempts (`doc/notes/gm-tilt-common-mode.md`). The remaining tilt of gm comes from the servo
+  replica on OUTF. The stretch row gates nothing and is printed in every run.
+- The linear range in the mismatch run passes its own row by only 1.7 mV (151.7 mV in the worst of 30
+  samples).
+- During power-up a pair source-well junction goes forward before the bias is up, as described above. No
+  row judges `powerup_margin_mv`.
+- The behavioural model's THD agrees with the transistors within 0.4 dB at 300 mVpp and 1 kHz, but its
+  second and third harmonics, taken one at a time, differ by 13 and 11.5 dB. The model must not be used for
+  single harmonics.
+- The model's trim table scales only the tail currents and the mirror pole with the code. Against the
+  transistors it is 0.81 % low at code 0 and 1.84 % high at code 31 at the typical corner.
+- Noise comes from `.noise` alone. The model holds no noise, so its spectrum record shows only the numerical
+  floor of the deck.
+- Only palwell_gm is drawn. The other blocks are schematics with estimated wire loads, and there is no
+  layout of the whole filter.
+- Mismatch is run at the typical corner only, with 30 fixed-seed samples for the offset and linear-range
+  rows.
+- No resistive output load was simulated.
+- The design holds no logic, so there is no RTL, no logic bench and no OpenROAD flow.
