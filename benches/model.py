@@ -19,7 +19,7 @@ import trim  # noqa: E402
 CAPACITANCE_HZ = 5e3
 MID_CODE = 16
 DUTS = {"t": "vbt", "q": "vbq"}
-TAPS = ("w2p", "w1p", "w0", "w1n", "w2n")
+TAPS = measure.TAPS
 SIGNALS = {"a": "v1", "b": "outf"}
 
 

@@ -73,20 +73,24 @@ def plot_gm(folder):
     save(figure, "gm_dc.png", f"signoff sim signoff/palwell.toml gm_dc, {relative(folder)}")
 
 
+def response_axes(axis, title):
+    axis.axhline(-3.01, color="grey", linestyle=":")
+    axis.axvline(TARGET_HZ, color="grey", linestyle=":")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("VOUT / VIN (dB)")
+    axis.set_ylim(-40, 3)
+    axis.set_title(title)
+    axis.legend(fontsize=7)
+    axis.grid(True, which="both", alpha=0.3)
+
+
 def plot_codes(folder):
     figure, axis = new_axes()
     for path in sorted(folder.glob("code*.dat"), key=lambda one: int(one.stem[4:])):
         data = measure.read_table(path)
         frequency, gain = measure.column(data, "frequency"), measure.column(data, "gain")
         axis.semilogx(frequency, 20 * np.log10(gain / gain[0]), label=path.stem.replace("code", "code "))
-    axis.axhline(-3.01, color="grey", linestyle=":")
-    axis.axvline(TARGET_HZ, color="grey", linestyle=":")
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("VOUT / VIN (dB)")
-    axis.set_ylim(-40, 3)
-    axis.set_title("whole filter, typical (palwell_gm extracted)")
-    axis.legend(fontsize=7)
-    axis.grid(True, which="both", alpha=0.3)
+    response_axes(axis, "whole filter, typical (palwell_gm extracted)")
     save(figure, "response.png", f"signoff sim signoff/palwell.toml trim, {relative(folder)}")
 
 
@@ -109,14 +113,7 @@ def plot_trimmed(folders):
         corner_hz = measure.corner_hz(frequency, gain)
         axis.semilogx(frequency, 20 * np.log10(gain / gain[0]),
                       label=f"{corner}, code {code}: {corner_hz / 1e3:.3f} kHz")
-    axis.axhline(-3.01, color="grey", linestyle=":")
-    axis.axvline(TARGET_HZ, color="grey", linestyle=":")
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("VOUT / VIN (dB)")
-    axis.set_ylim(-40, 3)
-    axis.set_title("whole filter at each corner's trim code")
-    axis.legend(fontsize=7)
-    axis.grid(True, which="both", alpha=0.3)
+    response_axes(axis, "whole filter at each corner's trim code")
     save(figure, "response_trimmed.png", f"signoff sim signoff/palwell.toml trim, {relative(OUT)}/trim_CORNER at each corner")
 
 

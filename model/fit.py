@@ -1,5 +1,4 @@
 import re
-from pathlib import Path
 
 import numpy as np
 
@@ -206,17 +205,3 @@ def model_card(name, pairs, extra):
     words += [f"w={pairs['width']:.6e}"] + [f"{key}={value:.6e}" for key, value in extra.items()]
     return f".model {name} palwell_gm " + " ".join(words)
 
-
-def read_model_cards(path):
-    """{name: {parameter: value}} of the .model lines in a file."""
-    path = Path(path)
-    if not path.is_file():
-        raise FitError(f"{path}: no such file")
-    cards = {}
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if len(words) > 2 and words[0].lower() == ".model":
-            cards[words[1]] = {key: float(value) for key, value in (word.split("=") for word in words[3:])}
-    if not cards:
-        raise FitError(f"{path}: no .model line")
-    return cards

@@ -147,13 +147,12 @@ def test_spice_numbers_and_a_garbled_one():
 
 # MODEL CARD
 
-def test_model_card_reads_back(tmp_path):
+def test_model_card_line():
     pairs = {"offsets": OFFSETS, "currents": CURRENTS, "width": 0.085}
-    path = tmp_path / "cards.spice"
-    path.write_text(fit.model_card("palwell_gm_t", pairs, {"fmirror": 1.9e5}) + "\n")
-    card = fit.read_model_cards(path)["palwell_gm_t"]
-    assert card["d1"] == pytest.approx(-0.24, rel=1e-6)
-    assert card["i5"] == pytest.approx(8.7e-9, rel=1e-6)
-    assert card["fmirror"] == pytest.approx(1.9e5)
-    with pytest.raises(fit.FitError):
-        fit.read_model_cards(tmp_path / "none.spice")
+    words = fit.model_card("palwell_gm_t", pairs, {"fmirror": 1.9e5}).split()
+    assert words[:3] == [".model", "palwell_gm_t", "palwell_gm"]
+    values = dict(word.split("=") for word in words[3:])
+    assert float(values["d1"]) == pytest.approx(-0.24, rel=1e-6)
+    assert float(values["i5"]) == pytest.approx(8.7e-9, rel=1e-6)
+    assert float(values["w"]) == pytest.approx(0.085)
+    assert float(values["fmirror"]) == pytest.approx(1.9e5)
