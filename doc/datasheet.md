@@ -130,8 +130,8 @@ trim DAC by `trim_weights`, two well taps of one pair swapped in schematic and l
 ## Beyond the rows
 
 These figures come from `make datasheet-figures` (record `doc/records/datasheet_figures.md`, written on
-2026-12-24 at commit a3d269a, whose working tree held these benches before they were committed) and from the trim table of
-the model (`doc/records/model_trim_table.md`). They are measured at the mid code, palwell_gm extracted, and no
+2026-12-24 at commit a3d269a, whose working tree held these benches before they were committed) and from the
+trim table of the model (`doc/records/model_trim_table.md`). They are measured at the mid code, palwell_gm extracted, and no
 row judges them.
 
 | Figure | typical | slow_cold | fast_hot | Source |
@@ -145,7 +145,7 @@ row judges them.
 | trim step near 5 kHz, per code | 78 Hz | 70 Hz | 88 Hz | model trim table |
 
 Start-up runs from the later of VDD and IBIAS reaching its final value until VOUT stays within 1 % of its
-settled level. With a late IBIAS most of the time goes into charging the gates on VBN from 100 nA.
+settled level. The late IBIAS is the slower order at every corner.
 
 The output is a pMOS source follower biased at 500 nA. Every bench loads it with 2 pF, where 128 kOhm puts
 its output pole near 600 kHz. A larger capacitive load lowers that pole in proportion. No resistive load was
