@@ -91,17 +91,8 @@ def swing_edges(vin, vout, centre=SWING_CENTRE_V, band=SWING_BAND):
         raise MeasureError(f"the gain at {centre} V is {reference:.3g}: sign or connection is wrong")
     error = np.abs(gain / reference - 1)
     middle = int(np.argmin(np.abs(vin - centre)))
-    edges = []
-    for step in (-1, 1):
-        index = middle
-        while 0 <= index + step < len(vin) and error[index + step] <= band:
-            index += step
-        if index + step < 0 or index + step >= len(vin):
-            raise MeasureError("the gain stays within the band up to the end of the sweep: widen the sweep")
-        inside, outside = index, index + step
-        share = (band - error[inside]) / (error[outside] - error[inside])
-        edges.append(np.interp(vin[inside] + share * (vin[outside] - vin[inside]), vin, vout))
-    return edges[0], edges[1], reference
+    low, high = measure.band_edges(vin, error, band, middle, "the gain")
+    return np.interp(low, vin, vout), np.interp(high, vin, vout), reference
 
 
 # COMMAND LINE

@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
 import math
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -54,22 +56,27 @@ def linear_range(vdiff, current, band=0.1):
     peak = gm.max()
     if peak <= 0:
         raise MeasureError("gm is nowhere positive: output sign or connection is wrong")
-    floor = (1 - band) * peak
     centre = int(np.argmin(np.abs(vdiff)))
-    if gm[centre] < floor:
+    error = 1 - gm / peak
+    if error[centre] > band:
         return 0.0
-    sides = []
+    low, high = band_edges(vdiff, error, band, centre, "gm")
+    return min(abs(low), abs(high))
+
+
+def band_edges(x, error, band, centre, what):
+    """Lower and upper x, interpolated, where error first passes band on each side of the index centre."""
+    edges = []
     for step in (-1, 1):
         index = centre
-        while 0 <= index + step < len(vdiff) and gm[index + step] >= floor:
+        while 0 <= index + step < len(x) and error[index + step] <= band:
             index += step
-        if index + step < 0 or index + step >= len(vdiff):
-            raise MeasureError("gm stays within the band up to the end of the sweep: widen the sweep")
+        if index + step < 0 or index + step >= len(x):
+            raise MeasureError(f"{what} stays within the band up to the end of the sweep: widen the sweep")
         inside, outside = index, index + step
-        share = (gm[inside] - floor) / (gm[inside] - gm[outside])
-        edge = vdiff[inside] + share * (vdiff[outside] - vdiff[inside])
-        sides.append(abs(edge))
-    return min(sides)
+        share = (band - error[inside]) / (error[outside] - error[inside])
+        edges.append(x[inside] + share * (x[outside] - x[inside]))
+    return edges[0], edges[1]
 
 
 # pair columns of the pairs bench, from the lowest offset to the highest
@@ -304,6 +311,24 @@ def dac_figures(codes, tail, quarter_tail, ratio=5 / 12):
         "dac_step_min_lsb": min(steps),
         "dac_ratio_error_pct": max(abs(quarter[code] / tail[code] / ratio - 1) * 100 for code in range(32)),
     }
+
+
+# NGSPICE
+
+NGSPICE_FAILURE = re.compile(r"(?im)^\s*(error|fatal).*$|^.*timestep too small.*$|^.*simulation\(s\) aborted.*$")
+
+
+def run_ngspice(folder, name, text, env=None):
+    """Write NAME.sp in folder, run it in batch beside NAME.log, and return the log; an error line fails the run."""
+    path = Path(folder) / f"{name}.sp"
+    path.write_text(text)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True, env=env)
+    log = done.stdout + done.stderr
+    path.with_suffix(".log").write_text(log)
+    failure = NGSPICE_FAILURE.search(log)
+    if done.returncode != 0 or failure:
+        raise MeasureError(f"ngspice failed in {path}" + (f": {failure[0].strip()}" if failure else ""))
+    return log
 
 
 # COMMAND LINE

@@ -27,17 +27,6 @@ class BenchError(Exception):
     pass
 
 
-def run_ngspice(folder, name, text):
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)|timestep too small|simulation\(s\) aborted", log):
-        raise BenchError(f"ngspice failed in {path}")
-    return log
-
-
 # BLOCK RUNS
 
 def top_capacitors():
@@ -72,11 +61,13 @@ def block_deck(capacitors):
     for key, (kit, _) in capacitors.items():
         lines += [f"xc{key} c{key} 0 {' '.join(kit[0])}", f"VC{key} c{key} 0 0"]
 
-    currents = " ".join(f"i(vp{key}) i(vn{key}) i(vo{key})" for key in DUTS) + " i(vd) i(vcm) i(vca) i(vcb)"
-    voltages = "v(inp) v(inn) " + " ".join(f"v({tap})" for tap in TAPS)
-    parts = " ".join(f"re_{name} im_{name}" for name in names(currents, voltages))
-    lets = [f"let re_{name} = real({vector})" for name, vector in zip(names(currents, voltages), vectors(currents, voltages))]
-    lets += [f"let im_{name} = imag({vector})" for name, vector in zip(names(currents, voltages), vectors(currents, voltages))]
+    # every current and voltage as real and imaginary columns, named i_vpt, v_inp and so on
+    vectors = [f"i(v{pin}{key})" for key in DUTS for pin in "pno"] + ["i(vd)", "i(vcm)", "i(vca)", "i(vcb)"]
+    vectors += ["v(inp)", "v(inn)", *(f"v({tap})" for tap in TAPS)]
+    names = [re.sub(r"\W", "", vector.replace("(", "_")) for vector in vectors]
+    parts = " ".join(f"re_{name} im_{name}" for name in names)
+    lets = [f"let re_{name} = real({vector})" for name, vector in zip(names, vectors)]
+    lets += [f"let im_{name} = imag({vector})" for name, vector in zip(names, vectors)]
 
     lines += [".control", "set wr_singlescale", "set wr_vecnames",
               "dc VD -0.45 0.45 2m",
@@ -91,14 +82,6 @@ def block_deck(capacitors):
               "ac dec 20 10 10meg", *lets, f"wrdata output.dat {parts}",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
-
-
-def vectors(currents, voltages):
-    return currents.split() + voltages.split()
-
-
-def names(currents, voltages):
-    return [re.sub(r"\W", "", vector.replace("(", "_")) for vector in vectors(currents, voltages)]
 
 
 def phasor(table, name, row):
@@ -128,8 +111,7 @@ def small_signal(folder):
         caps = fit.input_capacitance(omega, runs)
         vp, _, wells = nodes(common, row)
         load = -phasor(output, f"i_vo{key}", row)
-        response = [complex(measure.column(differential, f"re_i_vo{key}")[index], measure.column(differential, f"im_i_vo{key}")[index])
-                    for index in range(len(frequency))]
+        response = measure.column(differential, f"re_i_vo{key}") + 1j * measure.column(differential, f"im_i_vo{key}")
         result[key] = {**caps, "kwell": (wells / vp).real, "cout": load.imag / omega,
                        "go": -phasor(output, f"i_vo{key}", 0).real, "fmirror": fit.mirror_pole(frequency, response)}
 
@@ -145,20 +127,20 @@ def small_signal(folder):
 
 # FILTER RUNS
 
-def model_deck(cards, osdi, c1, c2):
+def model_deck(title, cards, osdi, c1, c2, source, analysis, vectors, options=()):
+    """A deck of the behavioural filter behind the 10 kOhm source, loading the compiled model."""
     return "\n".join([
-        "* model bench: behavioural filter",
+        f"* {title}",
         *cards,
         f".param c1={c1:.6e} c2={c2:.6e}",
         f".include {ROOT / 'model/palwell_filter.spice'}",
-        "VSRC vsrc 0 DC 0.9 AC 1",
+        *options,
+        source,
         "RS   vsrc vin 10k",
         "xf   vin outf v1 palwell_filter",
         ".control", f"pre_osdi {osdi}",
         "set wr_singlescale", "set wr_vecnames",
-        "ac dec 100 100 50k",
-        "let gain = abs(v(outf)/v(vin))",
-        "wrdata model.dat gain",
+        analysis, *vectors,
         ".endc", ".end"]) + "\n"
 
 
@@ -167,7 +149,7 @@ def main():
     vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
     capacitors = top_capacitors()
 
-    run_ngspice(folder, "block", block_deck(capacitors))
+    measure.run_ngspice(folder, "block", block_deck(capacitors))
     sweep = measure.read_table(folder / "sweep.dat")
     vdiff = measure.column(sweep, "v-sweep")
     pairs = {key: fit.fit_tanh_sum(vdiff, measure.column(sweep, f"i(vo{key})")) for key in DUTS}
@@ -187,7 +169,9 @@ def main():
     done = subprocess.run(["openvaf", str(ROOT / "model/palwell_gm.va"), "-o", str(osdi)], capture_output=True, text=True)
     if done.returncode != 0 or not osdi.is_file():
         raise BenchError(f"openvaf failed: {done.stdout}{done.stderr}")
-    run_ngspice(folder, "model", model_deck(cards, osdi, c1, c2))
+    measure.run_ngspice(folder, "model", model_deck("model bench: behavioural filter", cards, osdi, c1, c2,
+                                                    "VSRC vsrc 0 DC 0.9 AC 1", "ac dec 100 100 50k",
+                                                    ["let gain = abs(v(outf)/v(vin))", "wrdata model.dat gain"]))
     table = measure.read_table(folder / "model.dat")
     model_hz = measure.corner_hz(measure.column(table, "frequency"), measure.column(table, "gain"))
     transistor_hz = trim.simulate(folder, "filter", [("transistors", vdd, temp, MID_CODE)])["transistors"]

@@ -15,8 +15,11 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
 import measure  # noqa: E402
+import model as model_bench  # noqa: E402
 import trim  # noqa: E402
+from fit import card_line  # noqa: E402
 
 CONFIG = "signoff/palwell.toml"
 CORNERS = ("typical", "slow_cold", "fast_hot")
@@ -44,7 +47,9 @@ TARGET_HZ = 5000.0
 PAIR_CURRENTS = ("i1", "i2", "i3", "i4", "i5")
 MODELS = {"t": "palwell_gm_t", "q": "palwell_gm_q"}
 
-NGSPICE_ERROR = re.compile(r"(?im)^\s*(error|fatal).*$|^.*timestep too small.*$|^.*simulation\(s\) aborted.*$")
+# the pair currents are a few nA, so abstol is set far below its 1 pA default
+# interp writes the output on the fixed step, which the spectrum relies on
+OPTIONS = (".options interp reltol=1e-6 abstol=1e-16 vntol=1e-9",)
 
 
 class RecordError(Exception):
@@ -94,10 +99,6 @@ def pairs_of(words, path):
         if not math.isfinite(values[name.lower()]):
             raise RecordError(f"{path}: {word} is not finite")
     return values
-
-
-def card_line(name, values):
-    return f".model {name} palwell_gm " + " ".join(f"{key}={value:.6e}" for key, value in values.items())
 
 
 def read_figures(path):
@@ -287,34 +288,18 @@ def spice_init(corner):
 def run_ngspice(folder, name, text, corner):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.dat").unlink(missing_ok=True)
-    (folder / f"{name}.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, env=spice_init(corner))
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    error = NGSPICE_ERROR.search(log)
-    if done.returncode != 0 or error:
-        raise RecordError(f"ngspice failed in {relative(folder / name)}.sp: {error[0].strip() if error else last_line(log)}")
+    try:
+        measure.run_ngspice(folder, name, text, env=spice_init(corner))
+    except measure.MeasureError as error:
+        raise RecordError(str(error)) from None
     return measure.read_table(folder / f"{name}.dat")
 
 
 # MODEL DECKS
 
 def model_deck(title, model, cards, source, analysis, vectors):
-    return "\n".join([
-        f"* {title}",
-        *[card_line(MODELS[key], values) for key, values in cards.items()],
-        f".param c1={model['c1']:.6e} c2={model['c2']:.6e}",
-        f".include {ROOT / 'model/palwell_filter.spice'}",
-        # the pair currents are a few nA, so abstol is set far below its 1 pA default
-        # interp writes the output on the fixed step, which the spectrum relies on
-        ".options interp reltol=1e-6 abstol=1e-16 vntol=1e-9",
-        source,
-        "RS   vsrc vin 10k",
-        "xf   vin outf v1 palwell_filter",
-        ".control", f"pre_osdi {model['osdi']}",
-        "set wr_singlescale", "set wr_vecnames",
-        analysis, *vectors,
-        ".endc", ".end"]) + "\n"
+    lines = [card_line(MODELS[key], values) for key, values in cards.items()]
+    return model_bench.model_deck(title, lines, model["osdi"], model["c1"], model["c2"], source, analysis, vectors, OPTIONS)
 
 
 def tone_run(folder, name, model, vpp, frequency, periods):

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -39,15 +38,10 @@ def deck(name, runs):
 
 def simulate(folder, name, runs):
     """{label: -3 dB corner in Hz} of each run."""
-    path = folder / f"{name}.sp"
-    path.write_text(deck(name, runs))
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    temperatures = {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", done.stdout)}
-    if done.returncode != 0 or re.search(r"(?im)^\s*(error|.*timestep too small)", done.stdout + done.stderr):
-        sys.exit(f"trim.py: ngspice failed in {path}")
+    log = measure.run_ngspice(folder, name, deck(name, runs))
+    temperatures = {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", log)}
     if temperatures != {float(temp) for _, _, temp, _ in runs}:
-        sys.exit(f"trim.py: {path} ran at {sorted(temperatures)} C, not at the asked temperatures")
+        sys.exit(f"trim.py: {folder / name}.sp ran at {sorted(temperatures)} C, not at the asked temperatures")
     corners = {}
     for label, _, _, _ in runs:
         table = measure.read_table(folder / f"{label}.dat")

@@ -198,10 +198,14 @@ def spice_number(word):
 
 # MODEL CARD
 
+def card_line(name, values):
+    """A .model line for the Verilog-A palwell_gm from {parameter: value}."""
+    return f".model {name} palwell_gm " + " ".join(f"{key}={value:.6e}" for key, value in values.items())
+
+
 def model_card(name, pairs, extra):
-    """A .model line for the Verilog-A palwell_gm from a fit and further parameters."""
-    words = [f"i{index + 1}={value:.6e}" for index, value in enumerate(pairs["currents"])]
-    words += [f"d{index + 1}={value:.6e}" for index, value in enumerate(pairs["offsets"])]
-    words += [f"w={pairs['width']:.6e}"] + [f"{key}={value:.6e}" for key, value in extra.items()]
-    return f".model {name} palwell_gm " + " ".join(words)
+    """A .model line from a fit of the tanh sum and further parameters."""
+    values = {f"i{index + 1}": value for index, value in enumerate(pairs["currents"])}
+    values |= {f"d{index + 1}": value for index, value in enumerate(pairs["offsets"])}
+    return card_line(name, values | {"w": pairs["width"]} | extra)
 

@@ -1,5 +1,4 @@
 import math
-import shutil
 import sys
 from pathlib import Path
 
@@ -216,14 +215,12 @@ def test_a_failure_is_listed_and_makes_the_record_fail(tmp_path, capsys):
 
 # NGSPICE
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_an_ngspice_error_fails_the_run(tmp_path, monkeypatch):
     monkeypatch.setattr(model_records, "RUNS", tmp_path)
     with pytest.raises(model_records.RecordError, match="ngspice failed"):
         model_records.run_ngspice(tmp_path, "broken", "* broken\nR1 a 0 1k\nXU a 0 no_such_cell\n.end\n", "typical")
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_a_run_without_its_table_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(model_records, "RUNS", tmp_path)
     deck = "* no table\nV1 a 0 1\nR1 a 0 1k\n.control\nop\n.endc\n.end\n"
