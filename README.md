@@ -45,13 +45,13 @@ Records too long for CI are make targets that write to `doc/records/`, failures 
 commit and run folders:
 
 - `make crossings` runs gm_dc, pairs, dac, servo, step, thd and well_hf once at ss 0 C 3.0 V bcs, ss 70 C
-  3.0 V wcs, ff 70 C 3.0 V bcs, ff 0 C 3.6 V wcs and tt 0 C. The record was written at commit f19c6ec, whose
-  working tree differed only in the Makefile's test target and `.ci/run`. All 35 runs gave figures, and
-  every binding row and every row of the project holds at every crossing. The stretch linear range is
-  missed at the cold ones (170.8 to 175.8 mV).
-- `make trim-ends` runs gm_dc at codes 0 and 31 at the three corners (commit f19c6ec). The linear range holds
-  at both ends with margin: 169.2 mV at code 0 and 179.7 mV at code 31 at slow_cold, and 179.9 to 213.4 mV
-  elsewhere.
+  3.0 V wcs, ff 70 C 3.0 V bcs, ff 0 C 3.6 V wcs and tt 0 C, palwell_gm extracted and the other blocks
+  schematic. The record was written at commit f19c6ec, whose working tree differed only in the Makefile's
+  test target and `.ci/run`. All 35 runs gave figures, and every binding row and every row of the project
+  holds at every crossing. The stretch linear range is missed at the cold ones (170.8 to 175.8 mV).
+- `make trim-ends` runs gm_dc at codes 0 and 31 at the three corners (commit f19c6ec, palwell_gm extracted,
+  the other blocks schematic). The linear range holds at both ends with margin: 169.2 mV at code 0 and
+  179.7 mV at code 31 at slow_cold, and 179.9 to 213.4 mV elsewhere.
 - `make model-thd`, `make model-trim` and `make model-spectrum` run the behavioural filter with the
   parameters of a model bench run at each corner: THD against amplitude (0.1 to 1.5 Vpp) and frequency
   (100 Hz to 5 kHz), the corner at every code, and a 200-period spectrum of a 300 mVpp, 1 kHz tone. Each

@@ -5,7 +5,8 @@ in the vibration channel of a MEMS sensor chip. It is built on IHP SG13G2 and ru
 to 70 C. A 5-bit code sets every tail current within 0.75 to 1.25 of nominal, so one code chosen at 27 C
 and 3.3 V brings the corner to 5 kHz for each process corner.
 
-The filter is meant for large inputs: 300 mVpp at 1 kHz gives about -62 dBc of THD. Each transconductor sums
+The filter is meant for large inputs: 300 mVpp at 1 kHz gives -61.7 to -64.6 dBc of THD over the corners
+(CI run on 1beb813 below, palwell_gm extracted). Each transconductor sums
 five sg13_hv_pmos differential pairs whose input offsets come from their wells rather than from W/L scaling
 (back-gate linearization). Every pair device sits in its own NWell, and a servoed rhigh ladder, which follows
 the mean of the two integrator nodes, sets the five well voltages. The design holds no logic, so it has no
@@ -157,7 +158,7 @@ Each pair steers its tail current between the two drains as tanh((V+ - V- - d)/w
 come from the well difference of each pair. The pairs bench takes the five pairs of one transconductor apart
 on the real bias, ladder and servo. It gives a single pair's transfer width w (the tail current over twice
 the steepest slope) and the mean gap between neighbouring balance points. These figures come from the CI run
-above.
+on 1beb813 above, with palwell_gm extracted.
 
 | Corner | w | Spacing | Spacing / w | Spread |
 |---|---|---|---|---|
@@ -225,7 +226,8 @@ Hz at slow_cold and 4079 to 6792 Hz at fast_hot, so every corner has codes on bo
 
 The response bench powers up twice at every corner: with IBIAS arriving 200 us after VDD, and with VDD and
 IBIAS ramped together over 1 ms. It prints `powerup_margin_mv`, the least reverse bias of any pair source or
-drain against its well, and of each follower drain, up to the start of the tones. In the CI run it was -340
+drain against its well, and of each follower drain, up to the start of the tones. In the CI run on 1beb813
+(palwell_gm extracted) it was -340
 and -239 mV at typical, -393 and -302 mV at slow_cold, and -266 and -148 mV at fast_hot, each time at the
 source of gm1's pair 2.
 
@@ -238,7 +240,8 @@ bias comes up and stays positive to the end of power-up, and the well-bias rows 
 
 ## Layout
 
-`palwell_gm` is 58.7 x 38.6 um (2268 um2 in LVS) and carries 193.5 fF of extracted wiring capacitance. The
+`palwell_gm` is 58.7 x 38.6 um, as drawn by `layout/palwell_gm.py`. In the CI run on 1beb813 LVS gave 2268 um2
+and extraction 193.5 fF of wiring capacitance. The
 ten pair wells stand in one row in the order P2 P1 P0 M1 M2 M2 M1 P0 P1 P2, so each pair's two devices share
 the row's centroid, with a dummy in its own well at each end. The 40 tail segments alternate between the
 five tails under one VBT gate plate, the mirror segments run D O O D D O O D, and one ptap strip holds every
