@@ -3,18 +3,19 @@
 
 * PAIRS
 * W/L 0.25 puts 4.5 nA a device at IC 0.2 (sizing tables, wells 0.3 V above source)
-* 16 um2 a device: pair offset sigma near 1.6 mV, which every one of 30 mismatch samples of gm_dc needs to keep
-* the linear range; 9 um2 left one sample at 43 mV, where a centre pair 6 mV off opened a gap in gm
-XP2P  DP  INP SP2 W2P sg13_hv_pmos w=2u l=8u ng=1
-XP2N  OUT INN SP2 W2N sg13_hv_pmos w=2u l=8u ng=1
-XP1P  DP  INP SP1 W1P sg13_hv_pmos w=2u l=8u ng=1
-XP1N  OUT INN SP1 W1N sg13_hv_pmos w=2u l=8u ng=1
-XP0P  DP  INP S0  W0  sg13_hv_pmos w=2u l=8u ng=1
-XP0N  OUT INN S0  W0  sg13_hv_pmos w=2u l=8u ng=1
-XM1P  DP  INP SM1 W1N sg13_hv_pmos w=2u l=8u ng=1
-XM1N  OUT INN SM1 W1P sg13_hv_pmos w=2u l=8u ng=1
-XM2P  DP  INP SM2 W2N sg13_hv_pmos w=2u l=8u ng=1
-XM2N  OUT INN SM2 W2P sg13_hv_pmos w=2u l=8u ng=1
+* 25 um2 a device: pair offset sigma near 1.3 mV, scaled by area from the 1.6 mV of 16 um2 (2/8 um), which held
+* all 30 mismatch samples of gm_dc at typical but left one at 139 mV at slow_cold; 9 um2 left one sample at 43 mV,
+* where a centre pair 6 mV off opened a gap in gm
+XP2P  DP  INP SP2 W2P sg13_hv_pmos w=2.5u l=10u ng=1
+XP2N  OUT INN SP2 W2N sg13_hv_pmos w=2.5u l=10u ng=1
+XP1P  DP  INP SP1 W1P sg13_hv_pmos w=2.5u l=10u ng=1
+XP1N  OUT INN SP1 W1N sg13_hv_pmos w=2.5u l=10u ng=1
+XP0P  DP  INP S0  W0  sg13_hv_pmos w=2.5u l=10u ng=1
+XP0N  OUT INN S0  W0  sg13_hv_pmos w=2.5u l=10u ng=1
+XM1P  DP  INP SM1 W1N sg13_hv_pmos w=2.5u l=10u ng=1
+XM1N  OUT INN SM1 W1P sg13_hv_pmos w=2.5u l=10u ng=1
+XM2P  DP  INP SM2 W2N sg13_hv_pmos w=2.5u l=10u ng=1
+XM2N  OUT INN SM2 W2P sg13_hv_pmos w=2.5u l=10u ng=1
 
 * TAILS
 * 8 x 0.5/10 um in series: W/L 1/160, 9 nA at IC 14, same finger as the VBT diode

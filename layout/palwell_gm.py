@@ -1,42 +1,42 @@
+import itertools
 import sys
 from datetime import datetime
 
 import gdstk
 
-# LAYERS
-ACTIV = (1, 0)
-POLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-METAL1_PIN = (8, 2)
-METAL1_TEXT = (8, 25)
-METAL2 = (10, 0)
-METAL2_PIN = (10, 2)
-METAL2_TEXT = (10, 25)
-PSD = (14, 0)
-VIA1 = (19, 0)
-NWELL = (31, 0)
-THICK_OXIDE = (44, 0)
+from kit import (ACTIV, CONT, CUT, END_CAP, GATE_SELECT, GATE_SPACE, GATPOLY, METAL1, METAL1_PIN, METAL1_TEXT,
+                 METAL2, METAL2_PIN, METAL2_TEXT, NWELL, PSD, THICK_OXIDE, VIA, VIA1, WELL_MARGIN, WELL_SPACE)
 
-# DEVICES
-PAIR_W, PAIR_L = 2.0, 8.0
+# PAIR DEVICE
+# Each input device is PAIR_GATES gates of PAIR_W x PAIR_L in series along one Activ strip. With two, the
+# schematic holds them as XNAMEA and XNAMEB on the device's well.
+PAIR_W = 2.5
+PAIR_L = 10.0
+PAIR_GATES = 1
+
+# STRIP DEVICES
 SEGMENT_W, SEGMENT_L = 0.5, 10.0
+STRIP_PITCH = 0.75  # Gat.b1 holds between gates that share a plate too
+TAIL_STRIPS = 40
+MIRROR_STRIPS = 8
+
+# DRAWING
 DIFFUSION = 0.34  # contact row beyond the gate: 0.07 + 0.16 + 0.11
-END_CAP = 0.18
-WELL_MARGIN = 0.62  # NW.c1 and NW.e1 inside ThickGateOx
-GATE_SELECT = 0.4  # pSD.i1
-CUT = 0.16
+MIDDLE = GATE_SPACE + 0.05  # uncontacted diffusion between gates in series
+CUT_PITCH = 0.34
+GATE_REACH = 0.37  # poly past Activ on a contacted side
+GATE_CUT = 0.22  # contact centre past Activ (Cnt.e)
 WIRE = 0.26  # Metal1 riser, wide enough for Via1
-VIA = 0.19
 TRACK = 0.28  # Metal2 track
 TRACK_PITCH = 0.6
 RAIL = 1.0
 RAIL_GAP = 0.3
+CLEAR = 0.52  # track edge to a plate or well
+RISER_PITCH = 1.0  # DP, VSS and OUT columns at the right end
+GAP_TIE = WELL_MARGIN + WELL_SPACE / 2  # device Activ edge to the ptap between two wells
 
-# FLOORPLAN
-SLOT_PITCH = PAIR_W + 2 * WELL_MARGIN + 1.8  # NW.b1 between wells on different nets
-STRIP_PITCH = 0.75  # Gat.b1 holds between gates that share a plate too
-PAIR_ORDER = ["P2", "P1", "P0", "M1", "M2"]  # row positions 0..4 mirrored in 5..9, and tails A..E
+# NETS
+PAIR_ORDER = ["P2", "P1", "P0", "M1", "M2"]
 BODY = {
     ("P2", "P"): "W2P", ("P2", "N"): "W2N",
     ("P1", "P"): "W1P", ("P1", "N"): "W1N",
@@ -44,9 +44,16 @@ BODY = {
     ("M1", "P"): "W1N", ("M1", "N"): "W1P",
     ("M2", "P"): "W2N", ("M2", "N"): "W2P",
 }
-SOURCE = {"P2": "SP2", "P1": "SP1", "P0": "S0", "M1": "SM1", "M2": "SM2"}
 WELL_NETS = ["W2P", "W1P", "W0", "W1N", "W2N"]
-TOP_NETS = ["DP", "OUT", "INP", "INN"] + WELL_NETS
+
+# Tracks above the row, from the row up. VSS separates DP from OUT and runs on both sides of each input.
+# VSS is the reference every signal is taken against, while a well coupled to an input would move a back gate.
+TOP_NETS = ["DP", "VSS", "OUT", "VSS", "INP", "VSS", "INN", "VSS"] + WELL_NETS
+
+# tail strip owners, left to right: every tail centred on the plate, outputs in row order at the right end
+TAIL_PATTERN = [4, 3, 2, 1, 0, 0, 1, 2, 3, 4] * 4
+
+# mirror strips between the end dummies; each chain runs from its drain at the right to VSS at the left
 MIRROR_ORDER = "DOODDOOD"
 
 
@@ -68,20 +75,33 @@ def via(cell, x, y):
 
 # WIRES
 
+END = VIA / 2 + 0.05  # Metal past the centre of a Via1 at a line end
+
+
 def riser(cell, x, y0, y1):
     rect(cell, METAL1, x - WIRE / 2, min(y0, y1), x + WIRE / 2, max(y0, y1))
 
 
+def bar(cell, y, x0, x1):
+    rect(cell, METAL1, min(x0, x1), y - WIRE / 2, max(x0, x1), y + WIRE / 2)
+
+
 def drop(cell, x, y_start, y_via):
-    """Metal1 riser from a contact pad edge to a Via1 centred at y_via, ending 0.05 um past the cut."""
-    end = VIA / 2 + 0.05
-    riser(cell, x, y_start, y_via + end if y_via > y_start else y_via - end)
+    """Metal1 riser from a pad to a Via1 centred at y_via."""
+    riser(cell, x, y_start, y_via + END if y_via > y_start else y_via - END)
     via(cell, x, y_via)
 
 
+def column(cell, x, levels, start=None):
+    """Metal1 riser with a Via1 at every level it joins, optionally from a pad at start."""
+    ends = levels + [start] if start is not None else levels
+    riser(cell, x, min(ends) - END, max(ends) + END)
+    for level in levels:
+        via(cell, x, level)
+
+
 def track(cell, y, xs, width=TRACK):
-    end = VIA / 2 + 0.05
-    rect(cell, METAL2, min(xs) - end, y - width / 2, max(xs) + end, y + width / 2)
+    rect(cell, METAL2, min(xs) - END, y - width / 2, max(xs) + END, y + width / 2)
 
 
 def label(cell, name, x, y, metal=2, width=0.5):
@@ -95,75 +115,108 @@ def label(cell, name, x, y, metal=2, width=0.5):
 
 # DEVICES
 
-def pair_device(cell, x, y):
-    """hv pMOS w=2u l=8u in its own NWell, Activ corner at (x, y), with an ntap above the drain.
+def pair_height():
+    return PAIR_GATES * PAIR_L + (PAIR_GATES - 1) * MIDDLE + 2 * DIFFUSION
 
-    Returns where each riser starts: the source riser runs down, the drain, gate and tap risers up.
+
+def pair_device(cell, x, y, dummy=False):
+    """hv pMOS of the pair in its own NWell, Activ corner at (x, y).
+
+    Source row at the bottom, drain row at the top with the well tap strip above it, gate contacts on the
+    right. A dummy has one gate over the whole length, so that with every terminal on one net it is a
+    shorted device even where the pair devices have gates in series. Returns where each riser starts.
     """
-    height = PAIR_L + 2 * DIFFUSION
+    height = pair_height()
     rect(cell, ACTIV, x, y, x + PAIR_W, y + height)
-    rect(cell, POLY, x - END_CAP, y + DIFFUSION, x + PAIR_W + 0.37, y + DIFFUSION + PAIR_L)
+    gates, length = (1, height - 2 * DIFFUSION) if dummy else (PAIR_GATES, PAIR_L)
+    for gate in range(gates):
+        low = y + DIFFUSION + gate * (PAIR_L + MIDDLE)
+        rect(cell, GATPOLY, x - END_CAP, low, x + PAIR_W + GATE_REACH, low + length)
+    if gates > 1:
+        # gates joined beside the strip, clear of the middle diffusion (Gat.d)
+        rect(cell, GATPOLY, x + PAIR_W + 0.07, y + DIFFUSION, x + PAIR_W + GATE_REACH, y + height - DIFFUSION)
     rect(cell, PSD, x - GATE_SELECT, y - 0.18, x + PAIR_W + GATE_SELECT, y + height + 0.18)
 
-    # source and drain rows
+    # source and drain rows, ending clear of the gate riser
+    count = int((PAIR_W - 0.44) / CUT_PITCH + 1e-6) + 1
+    first = x + PAIR_W / 2 - (count - 1) * CUT_PITCH / 2
     for row in (y + 0.15, y + height - 0.15):
-        for offset in (0.41, 0.75, 1.09):
-            cut(cell, x + offset, row)
-        rect(cell, METAL1, x + 0.28, row - 0.13, x + PAIR_W - 0.28, row + 0.13)
+        for index in range(count):
+            cut(cell, first + index * CUT_PITCH, row)
+        bar(cell, row, first - 0.13, first + (count - 1) * CUT_PITCH + 0.13)
 
-    # gate contact beside the channel
-    gate_x, gate_y = x + PAIR_W + 0.22, y + DIFFUSION + PAIR_L - 0.26
-    cut(cell, gate_x, gate_y)
+    # two gate contacts at the top of the upper gate
+    gate_x, gate_top = x + PAIR_W + GATE_CUT, y + height - DIFFUSION
+    for offset in (0.15, 0.49):
+        cut(cell, gate_x, gate_top - offset)
 
-    # NWell tie, kept to the left so the drain riser passes it
+    # well tap strip, two contacts on each side of the drain riser
     tap_y = y + height + 0.42
-    rect(cell, ACTIV, x, tap_y - 0.2, x + 0.36, tap_y + 0.2)
-    cut(cell, x + 0.18, tap_y)
+    rect(cell, ACTIV, x, tap_y - 0.2, x + PAIR_W, tap_y + 0.2)
+    for left in (x + 0.09, x + PAIR_W - 0.69):
+        for offset in (0.13, 0.47):
+            cut(cell, left + offset, tap_y)
+        bar(cell, tap_y, left, left + 0.6)
 
     top = tap_y + 0.2 + WELL_MARGIN
     for layer in (NWELL, THICK_OXIDE):
         rect(cell, layer, x - WELL_MARGIN, y - WELL_MARGIN, x + PAIR_W + WELL_MARGIN, top)
 
+    centre = x + PAIR_W / 2
     return {
-        "source": (x + 0.75, y + 0.28),
-        "drain": (x + 0.75, y + height - 0.28),
-        "gate": (gate_x, gate_y - 0.13),
-        "tap": (x + 0.18, tap_y - 0.13),
+        "source": (centre, y + 0.15),
+        "drain": (centre, y + height - 0.15),
+        "gate": (gate_x, gate_top - 0.62),
+        "taps": [(x + 0.56, tap_y), (x + PAIR_W - 0.56, tap_y)],
+        "source_bar": first - 0.13,
+        "tap_y": tap_y,
     }
 
 
-def strip_row(cell, x, y, count, pmos):
-    """Row of w=0.5u l=10u hv devices under one gate plate, each strip a device of its own.
+def dummy_wiring(cell, x, y, pins, outside, vdd):
+    """Every terminal of a row dummy on one bar, taken down to two Via1 on VDD just outside its well."""
+    bar_y = pins["tap_y"] + 0.5
+    bar(cell, bar_y, min(x - 0.45, outside), max(pins["gate"][0] + WIRE / 2, outside))
+    for start_x, start_y in [pins["drain"], pins["gate"]] + pins["taps"]:
+        riser(cell, start_x, start_y, bar_y)
+    rect(cell, METAL1, x - 0.45, y + 0.02, x - 0.19, bar_y)
+    rect(cell, METAL1, x - 0.45, y + 0.02, pins["source_bar"] + 0.1, y + 0.28)
+    column(cell, outside, [vdd - 0.21, vdd + 0.21], start=bar_y)
 
-    The plate is contacted on the left, so the gate strap lies there. Returns the strip centres and the
-    heights of the bottom and top contact pads.
+
+def strip_row(cell, x, y, count, pmos):
+    """Row of w=0.5u l=10u hv strips under one gate plate, contacted on both sides.
+
+    The end strips are dummies with drain and source on the plate's own net, so their channel stays off
+    and their gate-to-channel capacitance is shorted out. Returns the strip centres, the pad rows and the
+    straps.
     """
     height = SEGMENT_L + 2 * DIFFUSION
     right = x + (count - 1) * STRIP_PITCH + SEGMENT_W
+    bottom, top = y + 0.15, y + height - 0.15
     centres = []
     for index in range(count):
         left = x + index * STRIP_PITCH
         rect(cell, ACTIV, left, y, left + SEGMENT_W, y + height)
         centre = left + SEGMENT_W / 2
-        for row in (y + 0.15, y + height - 0.15):
+        for row in (bottom, top):
             cut(cell, centre, row)
             riser(cell, centre, row - 0.13, row + 0.13)
         centres.append(centre)
 
-    rect(cell, POLY, x - 0.37, y + DIFFUSION, right + END_CAP, y + DIFFUSION + SEGMENT_L)
-    gate_rows = [y + DIFFUSION + 0.5 + step for step in range(10)]
-    for row in gate_rows:
-        cut(cell, x - 0.22, row)
-    riser(cell, x - 0.22, gate_rows[0] - 0.13, gate_rows[-1] + 0.13)
+    rect(cell, GATPOLY, x - GATE_REACH, y + DIFFUSION, right + GATE_REACH, y + DIFFUSION + SEGMENT_L)
+    straps = (x - GATE_CUT, right + GATE_CUT)
+    for strap in straps:
+        for step in range(int(SEGMENT_L)):
+            cut(cell, strap, y + DIFFUSION + 0.5 + step)
+        riser(cell, strap, y + 0.02, y + height - 0.02)
     if pmos:
         rect(cell, PSD, x - GATE_SELECT, y - 0.18, right + GATE_SELECT, y + height + 0.18)
-    return {
-        "centres": centres,
-        "bottom": y + 0.02,
-        "top": y + height - 0.02,
-        "strap": (x - 0.22, gate_rows[0] - 0.13, gate_rows[-1] + 0.13),
-        "right": right,
-    }
+
+    for strap, centre in zip(straps, (centres[0], centres[-1])):
+        for row in (bottom, top):
+            bar(cell, row, min(strap, centre) - 0.13, max(strap, centre) + 0.13)
+    return {"centres": centres, "bottom": bottom, "top": top, "straps": straps, "right": right}
 
 
 def tie(cell, x, y0, y1, substrate):
@@ -175,7 +228,26 @@ def tie(cell, x, y0, y1, substrate):
     riser(cell, x, y0 + 0.02, y0 + 0.28 + (rows - 1) * 1.0)
     if substrate:
         rect(cell, PSD, x - 0.25, y0 - 0.1, x + 0.25, y1 + 0.1)
-    return x
+    return y0 + 0.15, y0 + 0.15 + (rows - 1) * 1.0
+
+
+def source_levels(spans, down, up):
+    """Order of the source tracks, bottom up, that crosses the fewest other risers.
+
+    Track k spans spans[k]; its risers at down[k] come from the row above and the one at up[k] from the
+    tails below.
+    """
+    def crossings(order):
+        level = {track: height for height, track in enumerate(order)}
+        count = 0
+        for k, j in itertools.permutations(range(len(spans)), 2):
+            low, high = spans[j]
+            count += sum(level[j] > level[k] and low <= x <= high for x in down[k])
+            count += level[j] < level[k] and low <= up[k] <= high
+        return count
+
+    best = min(itertools.permutations(range(len(spans))), key=crossings)
+    return {track: height for height, track in enumerate(best)}
 
 
 # TOP CELL
@@ -186,136 +258,167 @@ def palwell_gm():
 
     # vertical plan, from the VSS rail up
     vss_rail = (0.0, RAIL)
-    bottom_levels = [RAIL + RAIL_GAP + TRACK / 2 + TRACK_PITCH * (4 - level) for level in range(5)]
-    array_y = bottom_levels[0] + TRACK / 2 + 0.52
-    array_top = array_y + strip_height
-    top_levels = [array_top + 0.52 + TRACK / 2 + TRACK_PITCH * level for level in range(5)]
-    vdd_rail = (top_levels[-1] + TRACK / 2 + RAIL_GAP, top_levels[-1] + TRACK / 2 + RAIL_GAP + RAIL)
-    source_levels = [vdd_rail[1] + RAIL_GAP + TRACK / 2 + TRACK_PITCH * level for level in range(5)]
-    row_y = source_levels[-1] + TRACK / 2 + 0.62
-    pair_top = row_y + PAIR_L + 2 * DIFFUSION + 0.62 + WELL_MARGIN
-    net_levels = {net: pair_top + 0.5 + TRACK_PITCH * index for index, net in enumerate(TOP_NETS)}
+    lower = [RAIL + RAIL_GAP + TRACK / 2 + TRACK_PITCH * (3 - level) for level in range(4)]  # 0 nearest the plates
+    plate_y = lower[0] + TRACK / 2 + CLEAR
+    plate_top = plate_y + strip_height
+    vdd_rail = (plate_top + 0.6, plate_top + 0.6 + RAIL)
+    upper = [vdd_rail[1] + RAIL_GAP + TRACK / 2 + TRACK_PITCH * level for level in range(4)]
+    sources = [upper[-1] + TRACK_PITCH * (1 + level) for level in range(5)]
+    row_y = sources[-1] + TRACK / 2 + CLEAR + WELL_MARGIN
+    well_bottom, well_top = row_y - WELL_MARGIN, row_y + pair_height() + 1.24
+    levels = [well_top + CLEAR + TRACK / 2 + TRACK_PITCH * index for index in range(len(TOP_NETS))]
+    vss_levels = [levels[index] for index, net in enumerate(TOP_NETS) if net == "VSS"]
     vss_mid, vdd_mid = sum(vss_rail) / 2, sum(vdd_rail) / 2
 
-    # horizontal plan: the tail outputs fall between two source risers of the row
-    row_x = 1.5
-    tail_x = row_x + 0.75 + SLOT_PITCH * 6.5 - (37 * STRIP_PITCH + SEGMENT_W / 2)
-    tail_well_right = tail_x + 39 * STRIP_PITCH + SEGMENT_W + 1.42
-    mirror_x = tail_well_right + 1.0 + 0.7
+    # horizontal plan: twelve wells, a ptap in every gap and at both ends, then the DP, VSS and OUT columns
+    pitch = PAIR_W + 2 * WELL_MARGIN + WELL_SPACE
+    row_x = 2.0
+    slots = [row_x + slot * pitch for slot in range(12)]
+    gap_ties = [row_x - GAP_TIE] + [x + PAIR_W + GAP_TIE for x in slots]
+    dp_x, vss_x, out_x = (gap_ties[-1] + RISER_PITCH * step for step in (1, 2, 3))
+    left_edge, right_edge = gap_ties[0] - 0.5, out_x + 0.5
 
-    points = {net: [] for net in TOP_NETS + list(SOURCE.values())}
+    # tail plate: the centre tail's output under the middle of the row, the left tie clear of the dummy's drop
+    owners = [[position + 1 for position, owner in enumerate(TAIL_PATTERN) if owner == k] for k in range(5)]
+    middle = (slots[5] + slots[6] + PAIR_W) / 2
+    tail_x = max(middle - SEGMENT_W / 2 - STRIP_PITCH * owners[2][-1], slots[0] + 0.5)
+    tail_strip = [tail_x + SEGMENT_W / 2 + STRIP_PITCH * index for index in range(TAIL_STRIPS + 2)]
+
+    # mirror: its right ptap one column left of DP, the same surroundings on both sides
+    mirror_ptap = dp_x - RISER_PITCH
+    mirror_right = mirror_ptap - 0.55 - 0.7
+    mirror_x = mirror_right - (MIRROR_STRIPS + 1) * STRIP_PITCH - SEGMENT_W
+    tail_well_right = tail_x + (TAIL_STRIPS + 1) * STRIP_PITCH + SEGMENT_W + 1.72
+    if mirror_x - 0.7 - 0.55 - 0.15 < tail_well_right + 0.27:
+        raise ValueError("the mirror does not fit between the tail well and the DP column")
+
+    # source track levels
+    pair_x = [(slots[2 * k + 1] + PAIR_W / 2, slots[2 * k + 2] + PAIR_W / 2) for k in range(5)]
+    outputs = [tail_strip[owners[k][-1]] for k in range(5)]
+    spans = [(min(pair_x[k] + (outputs[k],)), max(pair_x[k] + (outputs[k],))) for k in range(5)]
+    source_level = source_levels(spans, pair_x, outputs)
+
+    top_points = [[] for _ in TOP_NETS]
+
+    def on_top(net, x):
+        top_points[TOP_NETS.index(net)].append(x)
+        return levels[TOP_NETS.index(net)]
 
     # PAIR ROW
-    for slot in range(12):
-        x = row_x + slot * SLOT_PITCH
-        pins = pair_device(cell, x, row_y)
+    # dummy P2P P2N P1P P1N P0P P0N M1P M1N M2P M2N dummy: each pair side by side, INP device on the left
+    for slot, x in enumerate(slots):
+        pins = pair_device(cell, x, row_y, dummy=slot in (0, 11))
         if slot in (0, 11):
-            # dummy: every terminal on VDD, dropped by LVS as a shorted device
-            bar = pins["tap"][1] + 0.55
-            rect(cell, METAL1, x - 0.45, bar - 0.13, pins["gate"][0] + WIRE / 2, bar + 0.13)
-            rect(cell, METAL1, x - 0.45, row_y + 0.02, x - 0.19, bar)
-            rect(cell, METAL1, x - 0.45, row_y + 0.02, x + 0.28, row_y + 0.28)
-            for name in ("drain", "gate", "tap"):
-                riser(cell, pins[name][0], pins[name][1], bar)
-            drop(cell, pins["source"][0], pins["source"][1], vdd_mid)
+            outside = x - WELL_MARGIN - 0.3 if slot == 0 else x + PAIR_W + WELL_MARGIN + 0.3
+            dummy_wiring(cell, x, row_y, pins, outside, vdd_mid)
             continue
 
-        position = slot - 1
-        pair = PAIR_ORDER[min(position, 9 - position)]
-        side = "P" if position % 2 == 0 else "N"
-        source = SOURCE[pair]
-        drop(cell, pins["source"][0], pins["source"][1], source_levels[PAIR_ORDER.index(pair)])
-        points[source].append(pins["source"][0])
-        for name, net in (("drain", "DP" if side == "P" else "OUT"),
-                          ("gate", "INP" if side == "P" else "INN"),
-                          ("tap", BODY[pair, side])):
-            drop(cell, pins[name][0], pins[name][1], net_levels[net])
-            points[net].append(pins[name][0])
+        k, side = (slot - 1) // 2, "PN"[(slot - 1) % 2]
+        pair = PAIR_ORDER[k]
+        drop(cell, *pins["source"], sources[source_level[k]])
+        wiring = [("DP" if side == "P" else "OUT", pins["drain"]), ("INP" if side == "P" else "INN", pins["gate"])]
+        wiring += [(BODY[pair, side], tap) for tap in pins["taps"]]
+        for net, (start_x, start_y) in wiring:
+            drop(cell, start_x, start_y, on_top(net, start_x))
+
+    # ptaps between the wells and at both ends, each tied to every VSS track above
+    for index, x in enumerate(gap_ties):
+        low, high = tie(cell, x, well_bottom, well_top, substrate=True)
+        column(cell, x, vss_levels + ([] if index else [vss_mid]), start=high)
+        for level in vss_levels:
+            top_points[levels.index(level)].append(x)
 
     # TAILS
-    # ABCDE EDCBA four times, each tail a snake of eight strips with VDD and its output on top
-    tails = strip_row(cell, tail_x, array_y, 40, pmos=True)
-    letters = [0, 1, 2, 3, 4, 4, 3, 2, 1, 0] * 4
-    for letter, pair in enumerate(PAIR_ORDER):
-        columns = [tails["centres"][column] for column in range(40) if letters[column] == letter]
-        for segment in range(0, 8, 2):
-            pair_x = columns[segment:segment + 2]
-            for x in pair_x:
-                drop(cell, x, tails["bottom"], bottom_levels[letter])
-            track(cell, bottom_levels[letter], pair_x)
-        for segment in range(1, 7, 2):
-            pair_x = columns[segment:segment + 2]
-            for x in pair_x:
-                drop(cell, x, tails["top"], top_levels[letter])
-            track(cell, top_levels[letter], pair_x)
-        drop(cell, columns[0], tails["top"], vdd_mid)
-        drop(cell, columns[7], tails["top"], source_levels[letter])
-        points[SOURCE[pair]].append(columns[7])
+    # each tail a snake of eight strips: VDD on top of its first strip, joins alternately below and above,
+    # its output on top of its last strip
+    tails = strip_row(cell, tail_x, plate_y, TAIL_STRIPS + 2, pmos=True)
+    joins = {"bottom": [], "top": []}
+    for k, strips in enumerate(owners):
+        for index in range(7):
+            joins["bottom" if index % 2 == 0 else "top"].append((strips[index], strips[index + 1]))
+        drop(cell, tail_strip[strips[0]], tails["top"], vdd_mid)
+        drop(cell, tail_strip[strips[-1]], tails["top"], sources[source_level[k]])
 
-    strap_x, strap_low, strap_high = tails["strap"]
-    label(cell, "VBT", strap_x, (strap_low + strap_high) / 2, metal=1)
+    pads = {"bottom": tails["bottom"], "top": tails["top"]}
+    tiers = {"bottom": lower, "top": upper}
+    for end, pairs in joins.items():
+        # nested joins: the narrowest takes the track nearest the plate
+        widths = sorted({b - a for a, b in pairs if b - a > 1})
+        for a, b in pairs:
+            if b - a == 1:
+                bar(cell, pads[end], tail_strip[a], tail_strip[b])
+                continue
+            level = tiers[end][widths.index(b - a)]
+            for index in (a, b):
+                drop(cell, tail_strip[index], pads[end], level)
+            track(cell, level, [tail_strip[a], tail_strip[b]])
+
+    left_strap = tails["straps"][0]
+    label(cell, "VBT", left_strap, plate_y + strip_height / 2, metal=1)
 
     # tail NWell on VDD, tied on both sides
-    for x in (tail_x - 0.95, tails["right"] + 0.65):
-        tie(cell, x, array_y, array_top, substrate=False)
-        drop(cell, x, array_y + 0.02, vdd_mid)
+    for x in (tail_x - 0.95, tails["right"] + 0.95):
+        _, high = tie(cell, x, plate_y, plate_top, substrate=False)
+        drop(cell, x, high, vdd_mid)
     for layer in (NWELL, THICK_OXIDE):
-        rect(cell, layer, tail_x - 1.72, array_y - WELL_MARGIN, tail_well_right, array_top + WELL_MARGIN)
+        rect(cell, layer, tail_x - 1.72, plate_y - WELL_MARGIN, tail_well_right, plate_top + WELL_MARGIN)
 
     # MIRROR
-    # Diode strips D and output strips O each form a snake of four with both ends at the bottom.
-    # The output join (strips 2 and 5) takes the inner bottom level and the diode join runs below it.
-    mirror = strip_row(cell, mirror_x, array_y, 8, pmos=False)
-    rect(cell, THICK_OXIDE, mirror_x - 0.7, array_y - 0.5, mirror["right"] + 0.6, array_top + 0.5)
+    mirror = strip_row(cell, mirror_x, plate_y, MIRROR_STRIPS + 2, pmos=False)
+    rect(cell, THICK_OXIDE, mirror_x - 0.7, plate_y - 0.5, mirror["right"] + 0.7, plate_top + 0.5)
     centres = mirror["centres"]
-    diode = [centres[index] for index, kind in enumerate(MIRROR_ORDER) if kind == "D"]
-    output = [centres[index] for index, kind in enumerate(MIRROR_ORDER) if kind == "O"]
-    for level, chain in enumerate((diode, output)):
-        for segment in (0, 2):
-            for x in chain[segment:segment + 2]:
-                drop(cell, x, mirror["top"], top_levels[level])
-            track(cell, top_levels[level], chain[segment:segment + 2])
-        for x in chain[1:3]:
-            drop(cell, x, mirror["bottom"], bottom_levels[1 - level])
-        track(cell, bottom_levels[1 - level], chain[1:3])
+    chains = [[index + 1 for index, kind in enumerate(MIRROR_ORDER) if kind == name][::-1] for name in "DO"]
+    mirror_pads = {"bottom": mirror["bottom"], "top": mirror["top"]}
+    for chain in chains:
+        for index in range(3):
+            end = "top" if index % 2 == 0 else "bottom"
+            a, b = chain[index], chain[index + 1]
+            if a - b == 1:
+                bar(cell, mirror_pads[end], centres[a], centres[b])
+                continue
+            level = upper[0] if end == "top" else lower[0]
+            for strip in (a, b):
+                drop(cell, centres[strip], mirror_pads[end], level)
+            track(cell, level, [centres[a], centres[b]])
+        drop(cell, centres[chain[-1]], mirror["bottom"], vss_mid)
 
-    # substrate tie, spaced from the mirror by TGO.b and pSD.j1
-    tap_x = tie(cell, mirror["right"] + 1.15, array_y, array_top, substrate=True)
-    for x in (tap_x, diode[3], output[3]):
-        drop(cell, x, mirror["bottom"], vss_mid)
+    # DP on the diode drain and the right strap, OUT on the output drain, VSS between them
+    diode, output = centres[chains[0][0]], centres[chains[1][0]]
+    right_strap = mirror["straps"][1]
+    drop(cell, diode, mirror["bottom"], lower[1])
+    drop(cell, right_strap, mirror["bottom"], lower[1])
+    drop(cell, output, mirror["bottom"], lower[3])
+    track(cell, lower[1], [diode, right_strap, dp_x])
+    track(cell, lower[2], [diode, vss_x])
+    track(cell, lower[3], [output, out_x])
 
-    # DP and OUT come down between two wells of the row, right of the tie
-    gap_x = row_x + 9 * SLOT_PITCH + PAIR_W + WELL_MARGIN + 0.9
-    dp_x, out_x = gap_x - 0.33, gap_x + 0.33
-    strap_x, strap_low, _ = mirror["strap"]
-    drop(cell, strap_x, strap_low, bottom_levels[2])
-    drop(cell, diode[0], mirror["bottom"], bottom_levels[2])
-    drop(cell, output[0], mirror["bottom"], bottom_levels[3])
-    for x, net, level in ((dp_x, "DP", 2), (out_x, "OUT", 3)):
-        riser(cell, x, bottom_levels[level] - VIA / 2 - 0.05, net_levels[net] + VIA / 2 + 0.05)
-        via(cell, x, bottom_levels[level])
-        via(cell, x, net_levels[net])
-        points[net].append(x)
-    track(cell, bottom_levels[2], [strap_x, diode[0], dp_x])
-    track(cell, bottom_levels[3], [output[0], out_x])
+    # ptaps at equal distance on both sides
+    for x, level in ((mirror_x - 0.7 - 0.55, vss_mid), (mirror_ptap, lower[2])):
+        low, _ = tie(cell, x, plate_y, plate_top, substrate=True)
+        drop(cell, x, low, level)
+
+    # RIGHT-END COLUMNS
+    column(cell, dp_x, [on_top("DP", dp_x), lower[1]])
+    column(cell, vss_x, [levels[TOP_NETS.index("VSS")], lower[2]])
+    top_points[TOP_NETS.index("VSS")].append(vss_x)
+    column(cell, out_x, [on_top("OUT", out_x), lower[3]])
 
     # ROUTING TRACKS
-    for net, level in net_levels.items():
-        track(cell, level, points[net])
-    for pair, source in SOURCE.items():
-        track(cell, source_levels[PAIR_ORDER.index(pair)], points[source])
+    for level, points in zip(levels, top_points):
+        track(cell, level, points)
+    for k in range(5):
+        track(cell, sources[source_level[k]], list(pair_x[k]) + [outputs[k]])
 
     # SUPPLY RAILS
-    left = row_x - WELL_MARGIN
-    right = row_x + 11 * SLOT_PITCH + PAIR_W + WELL_MARGIN
-    rect(cell, METAL2, left, vdd_rail[0], right, vdd_rail[1])
-    rect(cell, METAL2, left, vss_rail[0], right, vss_rail[1])
-    label(cell, "VDD", left + 0.5, vdd_mid)
-    label(cell, "VSS", left + 0.5, vss_mid)
+    rect(cell, METAL2, left_edge, vdd_rail[0], right_edge, vdd_rail[1])
+    rect(cell, METAL2, left_edge, vss_rail[0], right_edge, vss_rail[1])
+    label(cell, "VDD", left_edge + 0.5, vdd_mid)
+    label(cell, "VSS", left_edge + 0.5, vss_mid)
 
     # PORT LABELS
     for net in ["OUT", "INP", "INN"] + WELL_NETS:
-        label(cell, net, min(points[net]), net_levels[net], width=0.2)
+        index = TOP_NETS.index(net)
+        label(cell, net, min(top_points[index]), levels[index], width=0.2)
     return cell
 
 

@@ -1,3 +1,4 @@
+import subprocess
 import sys
 from pathlib import Path
 
@@ -8,20 +9,32 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.collections import PolyCollection  # noqa: E402
 
+from kit import ACTIV, CONT, GATPOLY, METAL1, METAL2, NWELL, PSD, THICK_OXIDE, VIA1  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 
-# drawn bottom to top: (layer, datatype), colour, alpha, name
+# drawn bottom to top: layer, colour, alpha, name
 LAYERS = [
-    ((31, 0), "#d9c7a0", 0.45, "NWell"),
-    ((44, 0), "none", 1.0, "ThickGateOx"),
-    ((14, 0), "#f2a3a3", 0.35, "pSD"),
-    ((1, 0), "#3c9a3c", 0.75, "Activ"),
-    ((5, 0), "#c0392b", 0.6, "GatPoly"),
-    ((8, 0), "#2e5fa8", 0.45, "Metal1"),
-    ((10, 0), "#8e44ad", 0.35, "Metal2"),
-    ((6, 0), "black", 1.0, "Cont"),
-    ((19, 0), "#222222", 1.0, "Via1"),
+    (NWELL, "#d9c7a0", 0.45, "NWell"),
+    (THICK_OXIDE, "none", 1.0, "ThickGateOx"),
+    (PSD, "#f2a3a3", 0.35, "pSD"),
+    (ACTIV, "#3c9a3c", 0.75, "Activ"),
+    (GATPOLY, "#c0392b", 0.6, "GatPoly"),
+    (METAL1, "#2e5fa8", 0.45, "Metal1"),
+    (METAL2, "#8e44ad", 0.35, "Metal2"),
+    (CONT, "black", 1.0, "Cont"),
+    (VIA1, "#222222", 1.0, "Via1"),
 ]
+
+
+def source():
+    """The drawing script's commit, for the foot of the plot."""
+    def git(*arguments):
+        return subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
+
+    head = git("rev-parse", "--short", "HEAD").stdout.strip() or "no commit"
+    changed = git("diff", "--quiet", "HEAD", "--", "layout").returncode != 0
+    return f"drawn by layout/palwell_gm.py, {'working tree at ' if changed else ''}{head}"
 
 
 def main(gds=ROOT / "build/gds/palwell_gm.gds", png=ROOT / "doc/palwell_gm_layout.png"):
@@ -50,7 +63,8 @@ def main(gds=ROOT / "build/gds/palwell_gm.gds", png=ROOT / "doc/palwell_gm_layou
     axis.set_ylabel("y (um)")
     axis.set_title(f"palwell_gm, {right - left:.1f} um x {top - bottom:.1f} um")
     axis.legend(loc="upper left", bbox_to_anchor=(1.0, 1.0), fontsize=7, frameon=False)
-    figure.tight_layout()
+    figure.text(0.01, 0.01, source(), fontsize=5.5, color="grey", va="bottom")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(png)
 
 

@@ -1,32 +1,13 @@
 import argparse
+import re
 import sys
 from pathlib import Path
 
 import gdstk
 import numpy as np
 
-# LAYERS
-ACTIV, PSD, NWELL = (1, 0), (14, 0), (31, 0)
-METALS = {
-    "metal1": (8, 0),
-    "metal2": (10, 0),
-    "metal3": (30, 0),
-    "metal4": (50, 0),
-    "metal5": (67, 0),
-    "topmetal2": (134, 0),
-}
-
-# WIDE-LINE RULES
-# SG13G2 layout rules, sections 5.16, 5.17 and 5.25, as (width above, parallel run above, space) in um
-METAL_RULES = [(0.39, 1.0, 0.24), (10.0, 10.0, 0.6)]  # Mn.e, Mn.f
-RULES = {
-    "metal1": [(0.3, 1.0, 0.22), (10.0, 10.0, 0.6)],  # M1.e, M1.f
-    "metal2": METAL_RULES,
-    "metal3": METAL_RULES,
-    "metal4": METAL_RULES,
-    "metal5": METAL_RULES,
-    "topmetal2": [(5.0, 50.0, 5.0)],  # TM2.bR
-}
+from kit import ACTIV, METALS, NWELL, PSD, TEXT, WIDE_RULES
+from nets import LayoutError, separation_figures
 
 # Gaps are searched up to WINDOW times the rule, so every ratio saturates at WINDOW. A wide line without
 # a neighbour in its window counts as WINDOW, which reads "at least WINDOW".
@@ -34,12 +15,8 @@ WINDOW = 3.0
 TOLERANCE = 0.001  # LU.b distance, um
 SNAP = 1e-6  # coordinate round-off, um
 
-
 LABEL_LAYERS = {layer for layer, _ in METALS.values()}
-
-
-class LayoutError(Exception):
-    pass
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 
 
 def points_of(polygon):
@@ -234,20 +211,79 @@ def read_layers(cell):
     return {name: cell.get_polygons(layer=layer, datatype=datatype) for name, (layer, datatype) in layers.items()}
 
 
-def check_ports(cell, netlist):
-    """Raise unless the netlist has a subcircuit of the cell whose ports are the labels of the layout."""
-    labels = {label.text.upper() for label in cell.labels if label.texttype == 25 and label.layer in LABEL_LAYERS}
+# EXTRACTED NETLIST
+
+def read_subcircuit(netlist, cell_name):
+    """Ports and element lines of the subcircuit cell_name, continuation lines joined."""
     if not Path(netlist).is_file():
         raise LayoutError(f"{netlist}: no such netlist")
     lines = Path(netlist).read_text().replace("\n+", " ").splitlines()
-    heads = [line.split() for line in lines if line.lower().startswith(".subckt ")]
-    ports = [head[2:] for head in heads if len(head) > 1 and head[1] == cell.name]
-    if not ports:
-        raise LayoutError(f"{netlist}: no subcircuit {cell.name}")
-    names = {port.upper() for port in ports[0] if "=" not in port}
+    for index, line in enumerate(lines):
+        head = line.split()
+        if len(head) > 1 and head[0].lower() == ".subckt" and head[1] == cell_name:
+            body = []
+            for line in lines[index + 1:]:
+                if line.split()[:1] and line.split()[0].lower() == ".ends":
+                    return [port for port in head[2:] if "=" not in port], body
+                if line.strip() and not line.lstrip().startswith("*"):
+                    body.append(line)
+            raise LayoutError(f"{netlist}: subcircuit {cell_name} has no .ends")
+    raise LayoutError(f"{netlist}: no subcircuit {cell_name}")
+
+
+def check_ports(cell, ports):
+    """Raise unless the ports are the labels of the layout."""
+    labels = {label.text.upper() for label in cell.labels if label.texttype == TEXT and label.layer in LABEL_LAYERS}
+    names = {port.upper() for port in ports}
     if names != labels:
         raise LayoutError(f"{cell.name}: layout labels {sorted(labels)} differ from the netlist's ports {sorted(names)}")
 
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*", text.lower())
+    if not match:
+        raise LayoutError(f"unreadable value {text}")
+    return float(match[1]) * SCALE.get(match[2], 1.0)
+
+
+def capacitances(lines):
+    """Total capacitance between every two nets, in F, keyed by the sorted pair of upper-case names."""
+    result = {}
+    for line in lines:
+        words = line.split()
+        if not words[0].upper().startswith("C"):
+            continue
+        if len(words) < 4:
+            raise LayoutError(f"unreadable capacitor: {line.strip()}")
+        key = tuple(sorted((words[1].upper(), words[2].upper())))
+        result[key] = result.get(key, 0.0) + spice_number(words[3])
+    return result
+
+
+def coupling_figures(ports, lines, couplings=(), sources=(), rails=("VDD", "VSS")):
+    """Extracted coupling in fF between named nets, and the largest from any source node to each rail."""
+    known = {port.upper() for port in ports}
+    for line in lines:
+        known.update(word.upper() for word in line.split()[1:] if "=" not in word)
+    for name in [net for pair in couplings for net in pair] + list(sources) + list(rails):
+        if name.upper() not in known:
+            raise LayoutError(f"no net {name} in the extracted subcircuit")
+    caps = capacitances(lines)
+    if not caps:
+        raise LayoutError("no capacitor in the extracted subcircuit")
+
+    def between(a, b):
+        return caps.get(tuple(sorted((a.upper(), b.upper()))), 0.0) * 1e15
+
+    result = {f"{a.lower()}_{b.lower()}_ff": between(a, b) for a, b in couplings}
+    if sources:
+        for rail in rails:
+            result[f"source_{rail.lower()}_ff"] = max(between(source, rail) for source in sources)
+        result["source_rail_ff"] = max(result[f"source_{rail.lower()}_ff"] for rail in rails)
+    return result
+
+
+# FIGURES
 
 def latchup_figures(layers):
     nplus, ties = lub_layers(layers["activ"], layers["psd"], layers["nwell"])
@@ -256,7 +292,7 @@ def latchup_figures(layers):
 
 def spacing_figures(layers):
     count, least, per_layer = 0, WINDOW, {}
-    for name, rules in RULES.items():
+    for name, rules in WIDE_RULES.items():
         for tier, (width, run, space) in enumerate(rules):
             try:
                 parts, ratio = wide_spacing(layers[name], width, run, space)
@@ -274,29 +310,57 @@ def spacing_figures(layers):
     return result
 
 
-def figures(layers):
-    """Every figure that could be measured, and the reasons for those that could not."""
+def figures(cell, inputs=None, netlist=None, couplings=(), sources=(), rails=("VDD", "VSS")):
+    """Every figure that could be measured, and the reasons for those that could not.
+
+    A netlist whose ports differ from the layout's labels leaves no figure at all.
+    """
+    if netlist:
+        ports, lines = read_subcircuit(netlist, cell.name)
+        check_ports(cell, ports)
+    layers = read_layers(cell)
+    measures = [lambda: latchup_figures(layers), lambda: spacing_figures(layers)]
+    if inputs:
+        measures.append(lambda: separation_figures(cell, *inputs))
+    if couplings or sources:
+        measures.append(lambda: coupling_figures(ports, lines, couplings, sources, rails))
+
     result, errors = {}, []
-    for measure in (latchup_figures, spacing_figures):
+    for measure in measures:
         try:
-            result.update(measure(layers))
+            result.update(measure())
         except LayoutError as error:
             errors.append(str(error))
     return result, errors
 
 
+def net_pair(text):
+    names = text.split(":")
+    if len(names) != 2 or not all(names):
+        raise argparse.ArgumentTypeError(f"{text}: expected two nets as A:B")
+    return tuple(names)
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Measure LU.b and wide-line spacing on a GDS layout.")
+    parser = argparse.ArgumentParser(description="Measure a GDS layout: LU.b, wide-line spacing, pair separation "
+                                                 "and extracted coupling.")
     parser.add_argument("gds")
     parser.add_argument("--cell", help="cell to measure (default: the single top cell)")
     parser.add_argument("--netlist", help="extracted netlist whose subcircuit of the cell must have the layout's ports")
+    parser.add_argument("--inputs", nargs=2, metavar=("PLUS", "MINUS"),
+                        help="labels of the pair inputs, to measure the spread of the pairs' gate separations")
+    parser.add_argument("--coupling", nargs="+", type=net_pair, default=[], metavar="A:B",
+                        help="nets whose extracted coupling to print, from --netlist")
+    parser.add_argument("--sources", nargs="+", default=[], help="nets whose largest coupling to a rail to print")
+    parser.add_argument("--rails", nargs="+", default=["VDD", "VSS"])
     arguments = parser.parse_args(argv)
+    if (arguments.coupling or arguments.sources) and not arguments.netlist:
+        parser.error("--coupling and --sources need --netlist")
 
     try:
         cell = read_cell(arguments.gds, arguments.cell)
-        result, errors = figures(read_layers(cell))
-        if arguments.netlist:
-            check_ports(cell, arguments.netlist)
+        result, errors = figures(cell, arguments.inputs, arguments.netlist, arguments.coupling, arguments.sources,
+                                 arguments.rails)
     except LayoutError as error:
         result, errors = {}, [str(error)]
     for name, value in result.items():

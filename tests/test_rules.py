@@ -263,3 +263,88 @@ def test_command_line_checks_the_ports_against_the_netlist(tmp_path):
     assert run(path, "--netlist", netlist).returncode != 0
     assert run(path, "--netlist", tmp_path / "absent.spice").returncode != 0
 
+
+
+# EXTRACTED COUPLING
+
+CASES = ROOT / "tests/cases"
+SOURCES = ["s1", "s2"]
+
+
+def test_coupling_sums_both_orders_within_the_cell():
+    ports, lines = rules.read_subcircuit(CASES / "extracted_coupling.spice", "core")
+    assert ports == ["INP", "INN", "OUT", "VDD", "VSS"]
+    figures = rules.coupling_figures(ports, lines, [("INP", "OUT"), ("INN", "OUT"), ("dp", "OUT")])
+    assert figures == pytest.approx({"inp_out_ff": 2.0, "inn_out_ff": 3.0, "dp_out_ff": 3.25})
+
+
+def test_source_rail_coupling_takes_the_worst_source_per_rail_in_both_orders():
+    ports, lines = rules.read_subcircuit(CASES / "extracted_coupling.spice", "core")
+    for sources in (SOURCES, SOURCES[::-1]):
+        figures = rules.coupling_figures(ports, lines, sources=sources)
+        assert figures == pytest.approx({"source_vdd_ff": 0.7, "source_vss_ff": 1.2, "source_rail_ff": 1.2})
+
+
+def test_coupling_between_nets_with_no_capacitor_is_zero():
+    ports, lines = rules.read_subcircuit(CASES / "extracted_coupling.spice", "core")
+    assert rules.coupling_figures(ports, lines, [("INP", "INN")]) == {"inp_inn_ff": 0.0}
+
+
+def test_coupling_fails_on_an_unknown_net_or_a_garbled_value():
+    ports, lines = rules.read_subcircuit(CASES / "extracted_coupling.spice", "core")
+    with pytest.raises(rules.LayoutError, match="no net s3"):
+        rules.coupling_figures(ports, lines, sources=["s1", "s3"])
+    ports, lines = rules.read_subcircuit(CASES / "extracted_garbled.spice", "core")
+    with pytest.raises(rules.LayoutError, match="three"):
+        rules.coupling_figures(ports, lines, [("INP", "OUT")])
+
+
+def test_netlist_without_the_subcircuit_or_its_end_fails(tmp_path):
+    with pytest.raises(rules.LayoutError):
+        rules.read_subcircuit(CASES / "extracted_coupling.spice", "absent")
+    with pytest.raises(rules.LayoutError):
+        rules.read_subcircuit(tmp_path / "absent.spice", "core")
+    cut_short = tmp_path / "short.spice"
+    cut_short.write_text((CASES / "extracted_coupling.spice").read_text().replace(".ends core", ""))
+    with pytest.raises(rules.LayoutError, match="no .ends"):
+        rules.read_subcircuit(cut_short, "core")
+
+
+def test_spice_values():
+    assert rules.spice_number("0.5f") == pytest.approx(0.5e-15)
+    assert rules.spice_number("2.5e-15") == pytest.approx(2.5e-15)
+    assert rules.spice_number("1MEG") == pytest.approx(1e6)
+    assert rules.spice_number("3m") == pytest.approx(3e-3)
+    with pytest.raises(rules.LayoutError):
+        rules.spice_number("f5")
+
+
+# PAIRS AND COUPLING ON THE COMMAND LINE
+
+def test_command_line_prints_pairs_and_coupling(tmp_path):
+    import test_nets
+
+    cell = test_nets.layout(test_nets.side_by_side(2))
+    cell.add(gdstk.Reference(block(), (0, 20)))
+    path = write(tmp_path / "pairs.gds", cell, block())
+    netlist = CASES / "extracted_pairs.spice"
+    done = run(path, "--netlist", netlist, "--inputs", "INP", "INN", "--coupling", "INP:d1", "INN:d1",
+               "--sources", "s1", "s2", "--rails", "w")
+    assert done.returncode == 0, done.stderr
+    figures = parse(done.stdout)
+    assert figures["pairs"] == 2
+    assert figures["pair_separation_spread_um"] == pytest.approx(0, abs=1e-4)
+    assert figures["pair_separation_max_um"] == pytest.approx(2, abs=1e-4)
+    assert figures["inp_d1_ff"] == pytest.approx(2.0, abs=1e-4)
+    assert figures["inn_d1_ff"] == pytest.approx(0.25, abs=1e-4)
+    assert figures["source_w_ff"] == pytest.approx(1.0, abs=1e-4)
+
+    # a pair broken in the GDS loses the pair figures but keeps the rest
+    broken = test_nets.layout(test_nets.side_by_side(2), broken=(0, True))
+    broken.add(gdstk.Reference(block(), (0, 20)))
+    done = run(write(tmp_path / "broken.gds", broken, block()), "--netlist", netlist, "--inputs", "INP", "INN")
+    assert done.returncode != 0 and "pair_separation" not in done.stdout
+    assert "lub_distance_um" in done.stdout
+
+    # coupling needs the netlist
+    assert run(path, "--coupling", "INP:d1").returncode != 0
