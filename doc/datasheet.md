@@ -240,12 +240,52 @@ bias comes up and stays positive to the end of power-up, and the well-bias rows 
 
 ## Layout
 
-`palwell_gm` is 58.7 x 38.6 um, as drawn by `layout/palwell_gm.py`. In the CI run on 1beb813 LVS gave 2268 um2
-and extraction 193.5 fF of wiring capacitance. The
-ten pair wells stand in one row in the order P2 P1 P0 M1 M2 M2 M1 P0 P1 P2, so each pair's two devices share
-the row's centroid, with a dummy in its own well at each end. The 40 tail segments alternate between the
-five tails under one VBT gate plate, the mirror segments run D O O D D O O D, and one ptap strip holds every
-N+ area within 6.75 um of a tie.
+`palwell_gm` is drawn by `layout/palwell_gm.py` with pair devices of 2.5/10 um, one gate each. Constants at
+the top of the script set the width, the gate length and whether two gates sit in series in one Activ strip.
+The cell is 70.5 x 42.6 um.
+
+The pair row reads dummy, P2P P2N P1P P1N P0P P0N M1P M1N M2P M2N, dummy. Each pair's two devices stand side
+by side with the INP device on the left, so a linear gradient shifts every pair alike. Every device has its
+own NWell and ThickGateOx, a tap strip with four contacts and two Via1, and two gate contacts. A ptap strip
+stands in every gap between wells and at both ends of the row. Below the row the 40 tail strips share one VBT
+plate, each tail's eight strips placed symmetrically about the plate's centre, and the mirror strips run
+D O O D D O O D. Both plates end in a dummy strip on each side, with drain and source on the plate's own net,
+and the mirror has a ptap strip at the same distance on either side, with the tail well about 20 um away.
+
+Above the row the tracks run DP, VSS, OUT, VSS, INP, VSS, INN, VSS, then the five wells, so each input has
+VSS on both sides and VSS lies between DP and OUT. VSS is the quiet track because every signal is taken
+against it, while a well coupled to an input would move a back gate. DP and OUT come down to the mirror in
+two columns 2 um apart at the right end, with a VSS column between them. The five source tracks lie between
+the tail joins and the row, clear of both rails.
+
+The figures below are from `signoff run signoff/palwell_gm.toml -j 2` on commit cfe410d (SIGNOFF PASS), with
+the couplings printed by the rules bench from that run's extracted netlist.
+
+| Figure | Extracted | First drawing | Row |
+|---|---|---|---|
+| area from LVS | 3004 um2 | 2268 um2 | |
+| wiring capacitance from pex | 261.9 fF | 193.5 fF | |
+| separation of a pair's gate centres | 5.54 um, every pair | 5.04 to 45.36 um | |
+| spread of the five separations | 0.000 um | 40.32 um | at most 0.1 um |
+| INP to OUT | 0.08 fF | 5.39 fF | |
+| INN to OUT | 0.93 fF | 1.17 fF | |
+| DP to OUT | 0.29 fF | 9.62 fF | |
+| largest source node to VDD | 0.38 fF (SM2) | 7.31 fF (SP2) | |
+| largest source node to VSS | 1.75 fF (SM2) | 1.34 fF (SP2) | |
+| LU.b distance | 4.6 um | 6.75 um | at most 20 um |
+| wide-line space over its rule | 1.25 | 1.25 | at least 1 |
+
+INN to OUT holds the wiring between each INN device's gate and its own drain, and INP to DP (1.13 fF) holds
+the same for the INP devices. To DP and OUT together, INP sees 1.22 fF and INN 1.25 fF. The source-to-VSS
+figure is mostly the track's capacitance to the substrate, which the extraction puts on VSS. The first
+drawing is that of commit 8fe49af, with its nested row, measured by the same signoff checks and by the new
+rules bench on its GDS and extracted netlist.
+
+The extracted linear range is 187.8 mV at typical and 175.7 mV at slow_cold
+(`signoff sim signoff/palwell_gm.toml gm_dc --corner NAME -j 2` on cfe410d), and 207.3 mV at fast_hot in the
+run above. The script also draws 2/8 um and 3/12 um single gates and 2 x 3/6 um and 2 x 2/8 um in series,
+each of which passed drc, lvs and pex in that configuration with only the constants and the schematic
+changed.
 
 ## Plots
 
