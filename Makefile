@@ -22,7 +22,7 @@ unit: $(VENV)/done
 # drawn transconductor core, rebuilt from its script
 gds: $(GDS)
 
-$(GDS): layout/palwell_gm.py $(VENV)/done
+$(GDS): layout/palwell_gm.py layout/kit.py $(VENV)/done
 	mkdir -p $(dir $@)
 	python3 layout/palwell_gm.py $@
 
