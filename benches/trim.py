@@ -50,7 +50,7 @@ def simulate(folder, name, runs):
 
 
 def search(folder):
-    """Code nearest 5 kHz at 27 C and 3.3 V, and the corner at the mid code.
+    """Code nearest 5 kHz at 27 C and 3.3 V, the corner at that code and the corner at the mid code.
 
     The corner follows the tail current, 93 + 2 code half-steps, so the mid code predicts the answer.
     Codes about the prediction are simulated until the chosen one has a simulated neighbour on each side.
@@ -67,14 +67,16 @@ def search(folder):
         code = measure.nearest_code(list(found), list(found.values()), TARGET_HZ)
         wanted = {max(0, code - 1), min(31, code + 1)}
         if wanted <= set(found):
-            return code, found[MID_CODE]
+            return code, found[code], found[MID_CODE]
     sys.exit("trim.py: the code search did not settle")
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    code, untrimmed = search(folder)
+    code, trimmed, untrimmed = search(folder)
     print(f"trim_code = {code}")
+    print(f"corner_hz = {trimmed:.1f}")
+    print(f"untrimmed_corner_hz = {untrimmed:.1f}")
     print(f"untrimmed_error_pct = {measure.worst_error_pct([untrimmed], TARGET_HZ):.3f}")
 
     supply = simulate(folder, "supply", [(f"v{vdd}", vdd, 27, code) for vdd in SUPPLIES])
