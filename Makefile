@@ -3,21 +3,30 @@ VENV     := build/venv
 CONFIG   := signoff/palwell.toml
 CONFIGS  := $(CONFIG) signoff/palwell_gm.toml
 GDS      := build/gds/palwell_gm.gds
+KIT      := ihp-sg13g2/libs.tech/ngspice
+KIT_FILES := models/cornerMOShv.lib models/cornerRES.lib models/cornerCAP.lib osdi/psp103.osdi osdi/r3_cmc.osdi
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: filter test unit signoff gds crossings trim-ends datasheet-figures model-thd model-trim model-spectrum sizing plots clean
+.PHONY: filter test unit kit signoff gds crossings trim-ends datasheet-figures model-thd model-trim model-spectrum sizing plots clean
 
-# whole filter at the typical corner: the 1 kHz / 20 kHz response and the trimmed corner
-filter: $(VENV)/done $(GDS)
+# whole filter at the typical corner: the 1 kHz / 20 kHz response, the trim code and the trimmed corner
+filter: kit $(VENV)/done $(GDS)
 	signoff sim $(CONFIG) response trim --corner typical
 
 # own tests, then the whole sign-off of both configurations, then what stays open
-test: unit $(GDS)
+test: kit unit $(GDS)
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 unit: $(VENV)/done
 	python3 -m pytest -q tests
+
+# the kit's ngspice models, before anything extracts or simulates
+kit:
+	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2, the IHP SG13G2 kit" >&2; exit 1; }
+	@for file in $(KIT_FILES); do \
+	  test -f "$(PDK_ROOT)/$(KIT)/$$file" || { echo "make: no IHP SG13G2 kit under PDK_ROOT=$(PDK_ROOT): $(KIT)/$$file is missing" >&2; exit 1; }; \
+	done
 
 # drawn transconductor core, rebuilt from its script
 gds: $(GDS)
@@ -26,33 +35,33 @@ $(GDS): layout/palwell_gm.py $(VENV)/done
 	mkdir -p $(dir $@)
 	python3 layout/palwell_gm.py $@
 
-signoff: $(VENV)/done $(GDS)
+signoff: kit $(VENV)/done $(GDS)
 	signoff run $(CONFIG)
 
 # records outside CI, written to doc/records
-crossings: $(VENV)/done $(GDS)
+crossings: kit $(VENV)/done $(GDS)
 	python3 benches/records.py crossings
 
-trim-ends: $(VENV)/done $(GDS)
+trim-ends: kit $(VENV)/done $(GDS)
 	python3 benches/records.py trim-ends
 
 # behavioural-model records with one point each on transistors (REUSE=--reuse keeps the runs in build/records/model)
-model-thd: $(VENV)/done $(GDS)
+model-thd: kit $(VENV)/done $(GDS)
 	python3 benches/model_records.py thd $(REUSE)
 
-model-trim: $(VENV)/done $(GDS)
+model-trim: kit $(VENV)/done $(GDS)
 	python3 benches/model_records.py trim $(REUSE)
 
-model-spectrum: $(VENV)/done $(GDS)
+model-spectrum: kit $(VENV)/done $(GDS)
 	python3 benches/model_records.py spectrum $(REUSE)
 
-datasheet-figures: $(VENV)/done $(GDS)
+datasheet-figures: kit $(VENV)/done $(GDS)
 	python3 benches/records.py datasheet-figures --jobs 3
 
-sizing: $(VENV)/done
+sizing: kit $(VENV)/done
 	python3 sizing/gmid.py --process tt --temp 27
 
-plots: $(VENV)/done $(GDS)
+plots: kit $(VENV)/done $(GDS)
 	$(VENV)/bin/pip install -q matplotlib
 	python3 doc/plots.py
 	python3 layout/plot.py
