@@ -5,8 +5,8 @@
 * PAIRS
 * the devices, wells and tail of palwell_gm, each pair with its own drains held at 0.9 V
 .subckt pair inp inn dp dn s wp wn vbt vdd
-xp   dp inp s wp sg13_hv_pmos w=2u l=8u ng=1
-xn   dn inn s wn sg13_hv_pmos w=2u l=8u ng=1
+xp   dp inp s wp sg13_hv_pmos w=2u l=10u ng=1
+xn   dn inn s wn sg13_hv_pmos w=2u l=10u ng=1
 xta  vdd vbt ta vdd sg13_hv_pmos w=0.5u l=10u ng=1
 xtb  ta  vbt tb vdd sg13_hv_pmos w=0.5u l=10u ng=1
 xtc  tb  vbt tc vdd sg13_hv_pmos w=0.5u l=10u ng=1

@@ -2,23 +2,22 @@
 .subckt palwell_gm INP INN OUT VBT W2P W1P W0 W1N W2N VDD VSS
 
 * PAIRS
-* W/L 0.25 puts 4.5 nA a device at IC 0.2 (sizing tables, wells 0.3 V above source)
-* 25 um2 a device: pair offset sigma near 1.3 mV, scaled by area from the 1.6 mV of 16 um2 (2/8 um), which held
-* all 30 mismatch samples of gm_dc at typical but left one at 139 mV at slow_cold; 9 um2 left one sample at 43 mV,
-* where a centre pair 6 mV off opened a gap in gm
-XP2P  DP  INP SP2 W2P sg13_hv_pmos w=2.5u l=10u ng=1
-XP2N  OUT INN SP2 W2N sg13_hv_pmos w=2.5u l=10u ng=1
-XP1P  DP  INP SP1 W1P sg13_hv_pmos w=2.5u l=10u ng=1
-XP1N  OUT INN SP1 W1N sg13_hv_pmos w=2.5u l=10u ng=1
-XP0P  DP  INP S0  W0  sg13_hv_pmos w=2.5u l=10u ng=1
-XP0N  OUT INN S0  W0  sg13_hv_pmos w=2.5u l=10u ng=1
-XM1P  DP  INP SM1 W1N sg13_hv_pmos w=2.5u l=10u ng=1
-XM1N  OUT INN SM1 W1P sg13_hv_pmos w=2.5u l=10u ng=1
-XM2P  DP  INP SM2 W2N sg13_hv_pmos w=2.5u l=10u ng=1
-XM2N  OUT INN SM2 W2P sg13_hv_pmos w=2.5u l=10u ng=1
+* W/L 0.2 puts 5 nA a device at IC 0.3, gm/ID 22 (sizing tables, wells 0.3 V above source): the narrower
+* device spreads each pair's gm over a wider input, so a pair offset by mismatch bends the summed gm less
+* 20 um2 a device; gm_dc under mismatch at slow_cold held 163 mV at worst, where 2.5/10 held 153 mV
+XP2P  DP  INP SP2 W2P sg13_hv_pmos w=2u l=10u ng=1
+XP2N  OUT INN SP2 W2N sg13_hv_pmos w=2u l=10u ng=1
+XP1P  DP  INP SP1 W1P sg13_hv_pmos w=2u l=10u ng=1
+XP1N  OUT INN SP1 W1N sg13_hv_pmos w=2u l=10u ng=1
+XP0P  DP  INP S0  W0  sg13_hv_pmos w=2u l=10u ng=1
+XP0N  OUT INN S0  W0  sg13_hv_pmos w=2u l=10u ng=1
+XM1P  DP  INP SM1 W1N sg13_hv_pmos w=2u l=10u ng=1
+XM1N  OUT INN SM1 W1P sg13_hv_pmos w=2u l=10u ng=1
+XM2P  DP  INP SM2 W2N sg13_hv_pmos w=2u l=10u ng=1
+XM2N  OUT INN SM2 W2P sg13_hv_pmos w=2u l=10u ng=1
 
 * TAILS
-* 8 x 0.5/10 um in series: W/L 1/160, 9 nA at IC 14, same finger as the VBT diode
+* 8 x 0.5/10 um in series: W/L 1/160, 10 nA at IC 15, the finger of the VBT diode at 0.5 um wide
 XT2A  VDD VBT T2A VDD sg13_hv_pmos w=0.5u l=10u ng=1
 XT2B  T2A VBT T2B VDD sg13_hv_pmos w=0.5u l=10u ng=1
 XT2C  T2B VBT T2C VDD sg13_hv_pmos w=0.5u l=10u ng=1
@@ -65,7 +64,7 @@ XTM2G TM2F VBT TM2G VDD sg13_hv_pmos w=0.5u l=10u ng=1
 XTM2H TM2G VBT SM2 VDD sg13_hv_pmos w=0.5u l=10u ng=1
 
 * MIRROR
-* 4 x 0.5/10 um in series: W/L 1/80, 22.5 nA at IC 10; a quarter of the gate area of 8 x 1/10 um, for a faster mirror pole
+* 4 x 0.5/10 um in series: W/L 1/80, 25 nA at IC 11; a quarter of the gate area of 8 x 1/10 um, for a faster mirror pole
 XND1  DP  DP  ND1 VSS sg13_hv_nmos w=0.5u l=10u ng=1
 XND2  ND1 DP  ND2 VSS sg13_hv_nmos w=0.5u l=10u ng=1
 XND3  ND2 DP  ND3 VSS sg13_hv_nmos w=0.5u l=10u ng=1

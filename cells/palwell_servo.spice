@@ -13,14 +13,14 @@ XTG   TF  VBT TG  VDD sg13_hv_pmos w=0.5u l=10u ng=1
 XTH   TG  VBT SR  VDD sg13_hv_pmos w=0.5u l=10u ng=1
 
 * REPLICA PAIR
-* 20 units in W1P against 1 in W1N: in gm_dc the linear range rises with the ratio from 17 to 23 at all three
-* corners, by 1 to 3 mV a unit, while gm falls about 1.5 % a unit; 20 is the top of the planned 15 to 20
-* W/L 0.25 as in the pairs, at 4 um long to keep the gate-to-well load on W1P small
-XRW   VLG IN SR W1P sg13_hv_pmos w=20u l=4u ng=20
-XRU   DU  IN SR W1N sg13_hv_pmos w=1u l=4u ng=1
+* 24 units in W1P against 1 in W1N: with the 2/10 pairs the linear range rose with the ratio up to 28, while
+* the peak gm fell; 24 keeps the trim codes of the three corners inside the DAC with room for mismatch
+* W/L 0.2 as in the pairs, at 5 um long to keep the gate-to-well load on W1P small
+XRW   VLG IN SR W1P sg13_hv_pmos w=24u l=5u ng=24
+XRU   DU  IN SR W1N sg13_hv_pmos w=1u l=5u ng=1
 
 * MIRROR
-* 4 x 1/10 um at 4.5 nA; diode on the unit side, so VLG rises when the spacing is too small
+* 4 x 1/10 um at 5 nA; diode on the unit side, so VLG rises when the spacing is too small
 XNDA  DU  DU  NDA VSS sg13_hv_nmos w=1u l=10u ng=1
 XNDB  NDA DU  NDB VSS sg13_hv_nmos w=1u l=10u ng=1
 XNDC  NDB DU  NDC VSS sg13_hv_nmos w=1u l=10u ng=1

@@ -2,24 +2,26 @@
 .subckt palwell_trim VBN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VBT VBQ VDD VSS
 
 * TAIL DIODES
-* 5 fingers of the tail segment: a pair tail on VBT carries 1/5 of this diode
-XDT1  VDD VBT DT1 VDD sg13_hv_pmos w=2.5u l=10u ng=5
-XDT2  DT1 VBT DT2 VDD sg13_hv_pmos w=2.5u l=10u ng=5
-XDT3  DT2 VBT DT3 VDD sg13_hv_pmos w=2.5u l=10u ng=5
-XDT4  DT3 VBT DT4 VDD sg13_hv_pmos w=2.5u l=10u ng=5
-XDT5  DT4 VBT DT5 VDD sg13_hv_pmos w=2.5u l=10u ng=5
-XDT6  DT5 VBT DT6 VDD sg13_hv_pmos w=2.5u l=10u ng=5
-XDT7  DT6 VBT DT7 VDD sg13_hv_pmos w=2.5u l=10u ng=5
-XDT8  DT7 VBT VBT VDD sg13_hv_pmos w=2.5u l=10u ng=5
+* 5 fingers of 0.45 um against the 0.5 um tail finger: a pair tail carries 1/4.5 of this diode, 11 % more
+* than at equal fingers, which the 2/10 pairs need for their linear range; the narrow-width difference moves
+* with the corner and the trim takes it up
+XDT1  VDD VBT DT1 VDD sg13_hv_pmos w=2.25u l=10u ng=5
+XDT2  DT1 VBT DT2 VDD sg13_hv_pmos w=2.25u l=10u ng=5
+XDT3  DT2 VBT DT3 VDD sg13_hv_pmos w=2.25u l=10u ng=5
+XDT4  DT3 VBT DT4 VDD sg13_hv_pmos w=2.25u l=10u ng=5
+XDT5  DT4 VBT DT5 VDD sg13_hv_pmos w=2.25u l=10u ng=5
+XDT6  DT5 VBT DT6 VDD sg13_hv_pmos w=2.25u l=10u ng=5
+XDT7  DT6 VBT DT7 VDD sg13_hv_pmos w=2.25u l=10u ng=5
+XDT8  DT7 VBT VBT VDD sg13_hv_pmos w=2.25u l=10u ng=5
 * 12 fingers, so a gm3 tail on VBQ carries 5/12 of a tail on VBT for the same DAC current
-XDQ1  VDD VBQ DQ1 VDD sg13_hv_pmos w=6u l=10u ng=12
-XDQ2  DQ1 VBQ DQ2 VDD sg13_hv_pmos w=6u l=10u ng=12
-XDQ3  DQ2 VBQ DQ3 VDD sg13_hv_pmos w=6u l=10u ng=12
-XDQ4  DQ3 VBQ DQ4 VDD sg13_hv_pmos w=6u l=10u ng=12
-XDQ5  DQ4 VBQ DQ5 VDD sg13_hv_pmos w=6u l=10u ng=12
-XDQ6  DQ5 VBQ DQ6 VDD sg13_hv_pmos w=6u l=10u ng=12
-XDQ7  DQ6 VBQ DQ7 VDD sg13_hv_pmos w=6u l=10u ng=12
-XDQ8  DQ7 VBQ VBQ VDD sg13_hv_pmos w=6u l=10u ng=12
+XDQ1  VDD VBQ DQ1 VDD sg13_hv_pmos w=5.4u l=10u ng=12
+XDQ2  DQ1 VBQ DQ2 VDD sg13_hv_pmos w=5.4u l=10u ng=12
+XDQ3  DQ2 VBQ DQ3 VDD sg13_hv_pmos w=5.4u l=10u ng=12
+XDQ4  DQ3 VBQ DQ4 VDD sg13_hv_pmos w=5.4u l=10u ng=12
+XDQ5  DQ4 VBQ DQ5 VDD sg13_hv_pmos w=5.4u l=10u ng=12
+XDQ6  DQ5 VBQ DQ6 VDD sg13_hv_pmos w=5.4u l=10u ng=12
+XDQ7  DQ6 VBQ DQ7 VDD sg13_hv_pmos w=5.4u l=10u ng=12
+XDQ8  DQ7 VBQ VBQ VDD sg13_hv_pmos w=5.4u l=10u ng=12
 
 * VBT BRANCHES
 * every branch is 5 x 10 um long against the 10 um IBIAS diode, so a 0.5 um finger carries IBIAS/275 (0.36 nA)

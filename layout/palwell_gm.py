@@ -10,7 +10,7 @@ from kit import (ACTIV, CONT, CUT, END_CAP, GATE_SELECT, GATE_SPACE, GATPOLY, ME
 # PAIR DEVICE
 # Each input device is PAIR_GATES gates of PAIR_W x PAIR_L in series along one Activ strip. With two, the
 # schematic holds them as XNAMEA and XNAMEB on the device's well.
-PAIR_W = 2.5
+PAIR_W = 2.0
 PAIR_L = 10.0
 PAIR_GATES = 1
 
