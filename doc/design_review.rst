@@ -6,7 +6,9 @@ cases by hand. Findings R1 to R11 come from the first round and its recheck of t
 from a second reading of the plan and the specification. C1 to C4 were seen in runs of the first transistor
 circuit. The repair of C1 and C2 changed the ladder foot and top, and that revised plan was reviewed by a
 reviewer who had only the specification and the plan, with hand calculation and small ngspice decks of its
-own. Its findings are L1 to L3. Each row names the failing case, how bad it was, what
+own. Its findings are L1 to L3. D1 to D12 come from a later review of the drawn core and the whole landed
+design, which read the netlists and the extracted core and ran short benches at the worst corner. D3, D4
+and D12 belong to the power-down and protection work and are still open. Each row names the failing case, how bad it was, what
 was changed, and the row or run of this project that now covers it. A row marked *pending* is covered by work
 that is not built yet and stands in ``signoff/pending``.
 
@@ -41,7 +43,7 @@ that is not built yet and stands in ``signoff/pending``.
    * - R4
      - Five weak-inversion pairs give at most 147 mV of linear range at 0 C with n = 1.36.
      - serious
-     - Pairs at IC 0.15 to 0.3 (W/L 0.25 at 4.5 nA), which widens each pair's transfer.
+     - Pairs at IC 0.15 to 0.3 (W/L 0.25 at 4.5 nA, now W/L 0.2 at 5 nA after D2), which widens each pair's transfer.
      - ``linear_range`` at every corner, and the tt 0 C crossing run.
    * - R5
      - The untrimmed spread needs x1.39 to x1.44 of tail current at slow_cold, beyond the DAC's x1.25.
@@ -153,4 +155,83 @@ that is not built yet and stands in ``signoff/pending``.
      - The model refers the gate-to-well capacitance to the mean of V1 and OUTF, scaled by the wells' own
        gain, both measured in the block runs of the model bench.
      - ``model_corner`` at every corner.
-
+   * - D1
+     - The pair row was nested (P2 P1 P0 M1 M2 | M2 M1 P0 P1 P2), so the two devices of a pair sat 5.0 to
+       45.4 um apart and a linear gradient of 20 mV/mm put about 0.9 mV on pair 2, bending the spacing.
+     - serious
+     - Each pair's two devices side by side in the same order, dummies at the row ends, every device in its
+       own well. The separation is 5.04 um for every pair, traced through the GDS.
+     - ``pair_separation_spread`` (at most 0.1 um) in ``signoff/palwell_gm.toml``; LVS with the well-merge fault.
+   * - D2
+     - ``linear_range_mismatch`` ran at typical only. At slow_cold sample 2 gave 139.3 mV against 150 mV
+       with 2/8 um pairs.
+     - serious
+     - Pairs of 2/10 um, the servo replica at 24 units of 1/5 um and the tails 11 % up, after the attempts
+       in the note on the linear range under mismatch. Least sample 162.8 mV at slow_cold and 175.7 mV at
+       typical (gm_dc, 30 samples, extracted, commit 3fb77b3).
+     - ``linear_range_mismatch`` at typical and slow_cold.
+   * - D3
+     - VIN held at 3.0 V for 1.5 ms at slow_cold winds VLG up to 2.445 V. On release the spacing overshoots
+       to 398 mV, VOUT takes 941 us to settle within 1 mV and a gm3 pair junction goes 113 mV forward.
+     - serious
+     - Open. A cap on the servo's correction current and an overload bench come with the power-down work.
+     - open
+   * - D4
+     - A pair junction goes 266 to 393 mV forward at every power-up before the ladder carries current.
+     - moderate
+     - Open. Tails off and wells at VDD until the ladder current is up, with the power-down work.
+     - ``powerup_margin_mv`` printed by ``response`` (no row yet)
+   * - D5
+     - Both end strips of the tail plate belonged to pair 2's tail and both end strips of the mirror were diode
+       strips, so edge effects fell on one branch.
+     - moderate
+     - A tied-off dummy strip at each end of both plates, and a ptap strip at the same distance on both sides
+       of the mirror.
+     - The drawn cell, DRC and LVS of ``signoff/palwell_gm.toml`` (no figure counts the dummies).
+   * - D6
+     - Extracted INP-OUT 5.39 fF against INN-OUT 1.17 fF, DP-OUT 9.62 fF, and SP2 had 7.31 fF to the VDD
+       rail.
+     - moderate
+     - Tracks DP, VSS, OUT, VSS, INP, VSS, INN, VSS, DP and OUT risers 2 um apart, source tracks clear of
+       the rails. INP-OUT 0.08 fF, INN-OUT 0.69 fF, DP-OUT 0.27 fF, largest source to VDD 0.35 fF (rules
+       bench on commit 3fb77b3).
+     - Figures of the ``rules`` bench in every sign-off of ``signoff/palwell_gm.toml`` (no row), and the
+       rejection at 100 kHz in the datasheet.
+   * - D7
+     - One contact and one Via1 on each well tap, one contact on each pair gate, one ptap strip 7 to 50 um from
+       the signal wells.
+     - moderate
+     - A tap strip with four contacts and two Via1 on every well, two gate contacts on every pair device, ptap
+       strips in every gap between wells and on both sides of the mirror.
+     - ``latchup_tie_distance`` and ``wide_line_space``; the cut counts are drawn, not measured by a row.
+   * - D8
+     - The offset bench measured OUTF - VIN, leaving out the follower's mismatch and its level shift.
+     - minor
+     - The bench measures VOUT - VIN and prints the follower's shift VOUT - OUTF.
+     - ``offset`` (30 samples); the shift at every corner in the datasheet figures record.
+   * - D9
+     - No corner in Hz from ``make filter``, no word of the kit when PDK_ROOT is wrong, no results table in the
+       README, and no pin order, kit libraries, power per corner, passband gain or IBIAS compliance in the
+       datasheet.
+     - minor
+     - The trim bench prints the chosen code and its corner in Hz, make and CI check the kit under PDK_ROOT
+       first, the README opens with the design and its results, and the datasheet has the user's items.
+     - ``tests/test_kit.py``; the datasheet figures record.
+   * - D10
+     - The noise bench swept ``dec 20`` from 10 Hz, whose last point is 4467 Hz, so the integral was 5 % low
+       and moved with the grid.
+     - minor
+     - A linear grid from 10 Hz to 5 kHz that lands on both band edges, fine enough that doubling it moves
+       the figure by less than 1 %.
+     - ``noise`` at every corner, and the note on the noise grid.
+   * - D11
+     - The model records were compared with the transistors at 300 mVpp, 1 kHz and typical only.
+     - serious for the records
+     - A transistor point at each record's extremes, at typical and the worst corner, with the
+       difference beside it and every region over 3 dB marked.
+     - The model records (``make model-thd``, ``model-trim``, ``model-spectrum``).
+   * - D12
+     - The second power-up of the response bench keeps every vector (195 MB at slow_cold, 487 s).
+     - minor
+     - Open, with the power-down work.
+     - open

@@ -1,17 +1,40 @@
 # Palwell
 
-Palwell is a trimmed second-order Butterworth gm-C low-pass filter with a 5 kHz corner. It sits ahead of the
-ADC in the vibration channel of a MEMS sensor chip, on IHP SG13G2, and runs from 3.0 to 3.6 V over 0 to 70 C.
-Its main figure is linearity at large input, so each transconductor sums five sg13_hv_pmos differential
-pairs whose input offsets come from their own wells (back-gate linearization). Each device sits in its own
-NWell, and a servoed rhigh ladder that follows the mean of the two integrator nodes sets the wells.
+Palwell is an analog IP block for IHP SG13G2: a trimmed second-order Butterworth gm-C low-pass filter with a
+5 kHz corner, which sits ahead of the ADC in the vibration channel of a MEMS sensor chip. It runs from 3.0 to
+3.6 V over 0 to 70 C. Its main figure is linearity at large input, so each transconductor
+sums five sg13_hv_pmos differential pairs whose input offsets come from their own wells (back-gate
+linearization). Each device sits in its own NWell, and a servoed rhigh ladder that follows the mean of the two
+integrator nodes sets the wells. A 5-bit code on pins trims the corner for each process corner.
 
 The transconductor core `palwell_gm` is drawn by a gdstk script, and every bench simulates its extraction.
-The other blocks are hand-written netlists with estimated wire loads.
+The other blocks are hand-written netlists with estimated wire loads. The datasheet, `doc/datasheet.md`,
+gives the pins, the subcircuit to instantiate, every row of the specification over the corners, the figures
+a user looks for beyond the rows, the behavioural model, power-up and layout.
 
-The datasheet, `doc/datasheet.md`, holds the block diagram, pins and operating conditions, every row of the
-specification with its figures over the corners, the figures a user looks for beyond the rows, the
-behavioural model, power-up, layout and plots.
+## Block diagram
+
+```
+                 +--------+  V1   +--------+ OUTF  +----------+
+  VIN ---------->| gm1  + |---+-->| gm2  + |--+--->| follower |---> VOUT
+          +----->|      - |   |+->|      - |  |    +----------+
+          |      +--------+   ||  +--------+  |
+          |                  C1|             C2         C1 = C2 = 5 pF cap_cmim
+          |      +--------+   ||              |
+          |      | gm3  - |<--+|              |         gm3: output on its - input,
+          |      |      + |<---+--------------+              tail on VBQ (5/12)
+          |      +--------+                   |
+          +-----------------------------------+
+
+  IBIAS --> bias (VBN, VBF) --> trim DAC, TRIM4..0 --> VBT (gm1, gm2, servo), VBQ (gm3)
+  V1, OUTF --> two foot followers, joined at W2N --> rhigh taps W2P W1P W0 W1N W2N --> wells of all pairs
+               servo replica (24:1, wells W1P/W1N, gates on OUTF) --> VLG --> ladder current
+```
+
+## Results
+
+<!-- results: begin -->
+<!-- results: end -->
 
 ## Status
 
@@ -24,6 +47,18 @@ with the transistors within 0.56 to 0.67 %.
 One stretch row is missed: the linear range of ±200 mV, whose best figure is 175.9 mV at slow_cold after three
 recorded attempts. It is the only entry of `signoff/pending`. The datasheet lists what else is not met or not
 run.
+
+## Use
+
+```
+make filter    # the whole filter at the typical corner: 1 kHz and 20 kHz response, trim code and corner
+make test      # unit tests, then signoff run on both configurations in signoff/, then the pending list
+```
+
+Both set up their own Python environment in `build/` and build the GDS. `make gds` writes
+`build/gds/palwell_gm.gds`, the record targets below write `doc/records/`, `make sizing` remakes the gm/ID
+tables in `sizing/tables/`, and `make plots` remakes the plots in `doc/`. `python3 doc/rows.py RUN` rewrites
+the datasheet's row table from the reports that `make test` leaves in `build/signoff/`.
 
 ## Behavioural model
 
@@ -74,18 +109,6 @@ PyPI into `build/venv`, and matplotlib for `make plots`), GNU make, and `signoff
 installed on the design machines. `signoff` runs every bench at every corner, checks the drawn cell's DRC,
 LVS and extraction, and holds each figure to the specification. Only a run whose last line reads SIGNOFF
 PASS is signed off. A run whose failures all stand in `signoff/pending` ends in SIGNOFF OPEN.
-
-## Use
-
-```
-make filter    # the whole filter at the typical corner: 1 kHz and 20 kHz response, trim code and corner
-make test      # unit tests, then signoff run on both configurations in signoff/, then the pending list
-```
-
-Both set up their own Python environment in `build/` and build the GDS. `make gds` writes
-`build/gds/palwell_gm.gds`, the record targets above write `doc/records/`, `make sizing` remakes the gm/ID
-tables in `sizing/tables/`, and `make plots` remakes the plots in `doc/`. `python3 doc/rows.py RUN` rewrites
-the datasheet's row table from the reports that `make test` leaves in `build/signoff/`.
 
 ## Layout of the repository
 

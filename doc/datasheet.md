@@ -28,12 +28,12 @@ RTL and goes through no OpenROAD flow.
 
   IBIAS --> bias (VBN, VBF) --> trim DAC, TRIM4..0 --> VBT (gm1, gm2, servo), VBQ (gm3)
   V1, OUTF --> two foot followers, joined at W2N --> rhigh taps W2P W1P W0 W1N W2N --> wells of all pairs
-               servo replica (20:1, wells W1P/W1N, gates on OUTF) --> VLG --> ladder current
+               servo replica (24:1, wells W1P/W1N, gates on OUTF) --> VLG --> ladder current
 ```
 
 | Cell | Contents |
 |---|---|
-| `palwell_gm` | five pairs of 2/8 um devices, each in its own well, 8-segment pMOS tails on VBT, 4-segment nMOS mirror; drawn by `layout/palwell_gm.py` |
+| `palwell_gm` | five pairs of 2/10 um devices, each in its own well, 8-segment pMOS tails on VBT, 4-segment nMOS mirror; drawn by `layout/palwell_gm.py` |
 | `palwell_ladder` | two foot followers (V1 and OUTF) at IC 0.3 joined at W2N through 1400 um rhigh base segments, four 230 um segments at about 200 nA, top pMOS mirror (1:2) at IC 1 fed by half of IBIAS plus the servo's correction nMOS |
 | `palwell_servo` | replica back-gate pair, its tail on VBT, nMOS mirror, 2 pF compensation on VLG |
 | `palwell_bias` | IBIAS diode (VBN) and the follower bias line (VBF) |
@@ -234,8 +234,8 @@ source of gm1's pair 2.
 So a pair junction does go forward during power-up. It happens before the bias is up. With no ladder current
 the wells sit near ground, while the pair sources, whose tails are off, float up to 0.4 V through the tails'
 leakage and gate coupling. A pair source is fed only by its own tail, so the current through that junction
-can never exceed the tail current, 9 nA at the mid code at typical and about 13 nA at most (code 31 at
-fast_hot). Before the bias turns on it is the tail's leakage. In every run the margin turns positive as the
+can never exceed the tail current, about 10 nA at the mid code at typical and about 14 nA at most (code 31
+at fast_hot), which are the figures measured before the tails were raised by 11 %, scaled by that. Before the bias turns on it is the tail's leakage. In every run the margin turns positive as the
 bias comes up and stays positive to the end of power-up, and the well-bias rows hold it in operation.
 
 ## Layout
