@@ -81,22 +81,20 @@ commit and run folders:
 
 - `make crossings` runs gm_dc, pairs, dac, servo, step, thd and well_hf once at ss 0 C 3.0 V bcs, ss 70 C
   3.0 V wcs, ff 70 C 3.0 V bcs, ff 0 C 3.6 V wcs and tt 0 C, palwell_gm extracted and the other blocks
-  schematic. The record was written at commit f19c6ec, whose working tree differed only in the Makefile's
-  test target and `.ci/run`. All 35 runs gave figures, and every binding row and every row of the project
-  holds at every crossing. The stretch linear range is missed at the cold ones (170.8 to 175.8 mV).
-- `make trim-ends` runs gm_dc at codes 0 and 31 at the three corners (commit f19c6ec, palwell_gm extracted,
-  the other blocks schematic). The linear range holds at both ends with margin: 169.2 mV at code 0 and
-  179.7 mV at code 31 at slow_cold, and 179.9 to 213.4 mV elsewhere.
+  schematic (commit 3e995e9). All 35 runs gave figures, and every binding row and every row of the project
+  holds at every crossing. The stretch linear range is missed at the cold ones (187.7 to 193.3 mV). THD at
+  ss, 70 C, 3.0 V and bcs is -55.2 dBc, against -60.2 to -63.1 dBc at the other hot crossings, because the
+  top tap W2P reaches 2.871 V there, which leaves the top mirror 129 mV where it needs about 0.15 V, and the
+  tap span W2P - W2N moves by 1.1 % over the tone.
+- `make trim-ends` runs gm_dc at codes 0 and 31 at the three corners (commit bd62909, palwell_gm extracted,
+  the other blocks schematic). The linear range holds at both ends: 184.5 mV at code 0 and 197.0 mV at code
+  31 at slow_cold, and 195.7 to 234.9 mV elsewhere.
 - `make model-thd`, `make model-trim` and `make model-spectrum` run the behavioural filter with the
   parameters of a model bench run at each corner: THD against amplitude (0.1 to 1.5 Vpp) and frequency
   (100 Hz to 5 kHz), the corner at every code, and a 200-period spectrum of a 300 mVpp, 1 kHz tone. Each
   reruns one point on transistors and compares the two.
 - `make datasheet-figures` runs the psrr, startup and swing benches of `benches/datasheet.toml` at the three
   corners.
-
-The crossing and trim-end records predate the move of gm_dc and pairs to one host include
-(`benches/block.sp`), and the output follower that the host now carries on INN. The circuit under test is
-the same.
 
 The design review and its coverage are in `doc/design_review.rst`, and each design failure met so far has a
 note in `doc/notes/`.
@@ -115,7 +113,7 @@ PASS is signed off. A run whose failures all stand in `signoff/pending` ends in 
 | Path | What it holds |
 |---|---|
 | `cells/` | one hand-written subcircuit a block, and the top level |
-| `layout/` | `palwell_gm.py` (the drawn core), `rules.py` (LU.b and wide-line spacing measured on the GDS), `plot.py` |
+| `layout/` | `palwell_gm.py` (the drawn core), `kit.py` (the layers and rules that the scripts share), `rules.py` (LU.b, wide-line spacing and the extracted coupling), `nets.py` (the pairs traced through the GDS and their separations), `plot.py` |
 | `model/` | `palwell_gm.va`, `palwell_filter.spice` and `fit.py` (the fits of the model bench) |
 | `benches/` | ngspice decks, `host.sp` (the filter's host) and `block.sp` (one transconductor's host), `trim.py` (code search), `model.py` (model bench), `measure.py` and `datasheet.py` (figures from the decks' tables), `records.py`, `model_records.py`, `crossings.toml` and `datasheet.toml` (records outside CI) |
 | `signoff/` | `palwell.toml` and `palwell_gm.toml`, the locked limits they include, and `pending` |

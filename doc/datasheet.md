@@ -240,9 +240,9 @@ bias comes up and stays positive to the end of power-up, and the well-bias rows 
 
 ## Layout
 
-`palwell_gm` is drawn by `layout/palwell_gm.py` with pair devices of 2.5/10 um, one gate each. Constants at
+`palwell_gm` is drawn by `layout/palwell_gm.py` with pair devices of 2/10 um, one gate each. Constants at
 the top of the script set the width, the gate length and whether two gates sit in series in one Activ strip.
-The cell is 70.5 x 42.6 um.
+The cell is 64.5 x 42.6 um.
 
 The pair row reads dummy, P2P P2N P1P P1N P0P P0N M1P M1N M2P M2N, dummy. Each pair's two devices stand side
 by side with the INP device on the left, so a linear gradient shifts every pair alike. Every device has its
