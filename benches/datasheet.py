@@ -11,6 +11,7 @@ from measure import MeasureError  # noqa: E402
 SETTLE_BAND = 0.01
 SWING_BAND = 0.05
 SWING_CENTRE_V = 0.9
+TONE_PERIODS = 2
 
 
 # START-UP
@@ -66,17 +67,18 @@ def startup_us(table):
 
 # OUTPUT SWING
 
-def rising_sweep(vin, vout, step=2e-3):
-    """The rising part of an input ramp that runs down and then up, resampled on an even grid of VIN."""
-    vin, vout = np.asarray(vin, float), np.asarray(vout, float)
+def rising_sweep(vin, *signals, step=2e-3):
+    """The rising part of an input ramp that runs down and then up, with each signal resampled on an even
+    grid of VIN."""
+    vin = np.asarray(vin, float)
     low, high = int(np.argmin(vin)), int(np.argmax(vin))
     if high - low < 5:
         raise MeasureError("the input does not ramp up after its lowest point")
-    vin, vout = vin[low:high + 1], vout[low:high + 1]
+    vin = vin[low:high + 1]
     if np.any(np.diff(vin) <= 0):
         raise MeasureError("the input does not rise steadily from its lowest point to its highest")
     grid = np.arange(vin[0], vin[-1], step)
-    return grid, np.interp(grid, vin, vout)
+    return grid, *(np.interp(grid, vin, np.asarray(signal, float)[low:high + 1]) for signal in signals)
 
 
 def swing_edges(vin, vout, centre=SWING_CENTRE_V, band=SWING_BAND):
@@ -95,11 +97,53 @@ def swing_edges(vin, vout, centre=SWING_CENTRE_V, band=SWING_BAND):
     return np.interp(low, vin, vout), np.interp(high, vin, vout), reference
 
 
+def pair_margin(table):
+    """Least well-minus-source voltage of any pair device at each point of a table."""
+    margins = []
+    for key, source in table.items():
+        name = key.strip("v()").split(".")
+        if len(name) < 2 or name[-1] not in measure.PAIR_WELLS:
+            continue
+        margins += [measure.column(table, well) - source for well in measure.PAIR_WELLS[name[-1]]]
+    if not margins:
+        raise MeasureError("the table holds no pair source")
+    return np.min(margins, axis=0)
+
+
+def input_range(vin, vout, spacing, margin, centre=SWING_CENTRE_V, band=SWING_BAND):
+    """Lowest and highest VIN, with what ends each side, of the unbroken range about centre in which the gain
+    and the tap spacing stay within band of their values at centre and every pair junction is reverse-biased.
+    """
+    vin, vout, spacing, margin = (np.asarray(values, float) for values in (vin, vout, spacing, margin))
+    if len(vin) < 5 or np.any(np.diff(vin) <= 0) or not vin[0] < centre < vin[-1]:
+        raise MeasureError(f"the sweep must rise through {centre} V with at least five points")
+    gain = np.gradient(vout, vin)
+    reference = np.interp(centre, vin, gain), np.interp(centre, vin, spacing)
+    if min(reference) <= 0:
+        raise MeasureError(f"the gain or the tap spacing at {centre} V is not positive: sign or connection is wrong")
+    tests = {"the gain": np.abs(gain / reference[0] - 1) <= band,
+             "the tap spacing": np.abs(spacing / reference[1] - 1) <= band,
+             "a pair junction": margin > 0}
+    held = np.logical_and.reduce(list(tests.values()))
+    middle = int(np.argmin(np.abs(vin - centre)))
+    if not held[middle]:
+        raise MeasureError(f"the filter is out of its range at {centre} V")
+    ends = []
+    for step in (-1, 1):
+        index = middle
+        while 0 <= index + step < len(vin) and held[index + step]:
+            index += step
+        if not 0 <= index + step < len(vin):
+            raise MeasureError("the range reaches the end of the sweep: widen the sweep")
+        ends.append((vin[index], next(name for name, passed in tests.items() if not passed[index + step])))
+    return ends[0], ends[1]
+
+
 # COMMAND LINE
 
 def main(argv):
     if len(argv) < 3:
-        raise MeasureError("usage: datasheet.py startup LABEL=TABLE [LABEL=TABLE ...] | swing TABLE")
+        raise MeasureError("usage: datasheet.py startup LABEL=TABLE [LABEL=TABLE ...] | swing TABLE | tones TABLE")
     kind = argv[1]
     if kind == "startup":
         runs = [word.partition("=") for word in argv[2:]]
@@ -113,10 +157,25 @@ def main(argv):
         print(f"datasheet.py: the slower power-up order is {worst}", file=sys.stderr)
     elif kind == "swing":
         table = measure.read_table(argv[2])
-        low, high, gain = swing_edges(*rising_sweep(measure.column(table, "vin"), measure.column(table, "vout")))
+        spacing = measure.column(table, "w1p") - measure.column(table, "w1n")
+        vin, vout, spacing, margin = rising_sweep(measure.column(table, "vin"), measure.column(table, "vout"),
+                                                  spacing, pair_margin(table))
+        low, high, gain = swing_edges(vin, vout)
+        (input_low, low_end), (input_high, high_end) = input_range(vin, vout, spacing, margin)
         print(f"swing_low_v = {low:.3f}")
         print(f"swing_high_v = {high:.3f}")
         print(f"dc_gain = {gain:.4f}")
+        print(f"input_low_v = {input_low:.3f}")
+        print(f"input_high_v = {input_high:.3f}")
+        print(f"datasheet.py: the input range ends on {low_end} below and on {high_end} above", file=sys.stderr)
+    elif kind == "tones":
+        table = measure.read_table(argv[2])
+        time, vin, vout = measure.column(table, "time"), measure.column(table, "vin"), measure.column(table, "vout")
+        span = TONE_PERIODS / 1e3
+        print(f"gain_1k_db = {20 * np.log10(measure.tone(time, vout, 1e3, span) / measure.tone(time, vin, 1e3, span)):.3f}")
+        for frequency in (20e3, 100e3):
+            print(f"rejection_{frequency / 1e3:.0f}k_db = "
+                  f"{measure.rejection_db(time, vin, vout, 1e3, frequency, TONE_PERIODS):.2f}")
     else:
         raise MeasureError(f"unknown figure kind {kind}")
 

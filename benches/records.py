@@ -11,7 +11,7 @@ CROSSINGS = ["ss_cold_bcs", "ss_hot_low_wcs", "ff_hot_low_bcs", "ff_cold_high_wc
 CROSSING_BENCHES = ["gm_dc", "pairs", "dac", "servo", "step", "thd", "well_hf"]
 CORNERS = ["typical", "slow_cold", "fast_hot"]
 CODES = {0: ["bit4=0"], 31: ["bit4=1", "bit3=1", "bit2=1", "bit1=1", "bit0=1"]}
-DATASHEET_BENCHES = ["startup", "swing", "psrr"]
+DATASHEET_BENCHES = ["startup", "swing", "tones", "psrr", "gain", "power", "offset", "ibias"]
 FOLDERS = {"datasheet-figures": "datasheet"}
 
 
@@ -46,14 +46,24 @@ INTRO = {
                   "ss 0 C 3.0 V bcs, ss 70 C 3.0 V wcs, ff 70 C 3.0 V bcs, ff 0 C 3.6 V wcs and tt 0 C 3.3 V, "
                   "the extra corners of benches/crossings.toml."),
     "trim-ends": ("Linear range at the trim ends", "gm_dc at codes 0 and 31 at the three corners of signoff/palwell.toml."),
-    "datasheet-figures": ("Datasheet figures", "The psrr, startup and swing benches of benches/datasheet.toml at the "
-                          "three corners of signoff/palwell.toml, at mid code. PSRR is 20 log10 |v(vdd)/v(vout)| for "
-                          "an AC signal on VDD with the input quiet. The start-up time runs from the later of VDD and "
-                          "IBIAS reaching its final value to VOUT staying within 1 % of its own, for IBIAS arriving "
-                          "200 us after VDD (bias_late) and for both ramped together over 1 ms (ramped), and "
-                          "startup_us is the slower of the two. The swing limits are the VOUT levels at the ends of "
-                          "the DC input range where dVOUT/dVIN stays within 5 % of its value at 0.9 V, and "
-                          "rout_kohm is the magnitude of the output impedance at 1 kHz with the 2 pF load."),
+    "datasheet-figures": ("Datasheet figures", "The startup, swing, tones, psrr, gain, power, offset and ibias benches of "
+                          "benches/datasheet.toml and the configuration it includes, at the three corners of "
+                          "signoff/palwell.toml, at mid code and with no mismatch. The start-up time runs from the "
+                          "later of VDD and IBIAS reaching its final value to VOUT staying within 1 % of its own, for "
+                          "IBIAS arriving 200 us after VDD (bias_late) and for both ramped together over 1 ms (ramped), "
+                          "and startup_us is the slower of the two. The swing limits are the VOUT levels at the ends of "
+                          "the DC input range where dVOUT/dVIN stays within 5 % of its value at 0.9 V, and dc_gain is "
+                          "that value. The input limits are the VIN levels of the unbroken range about 0.9 V in which "
+                          "that gain and the tap spacing W1P - W1N both stay within 5 % of their values at 0.9 V and "
+                          "every pair source-well junction stays reverse-biased. The output impedance rout_kohm is "
+                          "taken at 1 kHz with the 2 pF load. The tones bench powers up with IBIAS 200 us after VDD and "
+                          "then applies 50 mV tones at 1, 20 and 100 kHz together. It gives VOUT over VIN at 1 kHz, and "
+                          "each rejection is that gain over the gain at the higher tone, all over the last two periods "
+                          "of 1 kHz. PSRR is 20 log10 |v(vdd)/v(vout)| for an AC signal on VDD with the input quiet. "
+                          "The gain bench gives the small-signal gain, VOUT over VIN, at 1 Hz (gain_dc_db), 1 kHz, 20 "
+                          "kHz and 100 kHz. The offset bench gives VOUT - VIN (offset_mv) and VOUT - OUTF "
+                          "(follower_shift_mv) at 0.9 V in, and the ibias bench the voltage of the IBIAS pin, fed 100 "
+                          "nA PTAT at 27 C, at codes 16, 0 and 31."),
 }
 
 

@@ -9,6 +9,20 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 BEGIN, END = "<!-- rows: begin -->", "<!-- rows: end -->"
+RESULTS_BEGIN, RESULTS_END = "<!-- results: begin -->", "<!-- results: end -->"
+# the README's few rows of the filter, in its order
+RESULTS = {
+    "linear_range": "linear range of one transconductor, gm within 10 % of its peak",
+    "thd": "THD at 300 mVpp and 1 kHz",
+    "corner_supply": "-3 dB corner error from 5 kHz after trim, 3.0 to 3.6 V",
+    "corner_temperature": "-3 dB corner error after trim, 0 and 70 C",
+    "function_typical": "20 kHz tone rejected against 1 kHz, mid code",
+    "noise": "input-referred noise, 10 Hz to 5 kHz",
+    "offset": "input offset sigma, 30 samples",
+    "power": "power at mid code",
+    "stability": "overshoot of a 20 mV step",
+    "model_corner": "behavioural model against the transistors, -3 dB corner",
+}
 SOURCES = {
     "palwell": "extracted palwell_gm, other blocks schematic",
     "palwell_gm": "extracted palwell_gm alone",
@@ -99,38 +113,77 @@ def number(value):
     return "" if value is None else f"{value:.4g}"
 
 
-def table(configs, build):
-    lines = ["| Row | Limit | Least | Typical | Greatest | Unit | From | Status |", "|---|---|---|---|---|---|---|---|"]
+def entries(configs, build):
+    """Every row of the configurations, with its figures from the reports in build: a dict a row."""
+    found = []
     for name in configs:
         rows = read_config(ROOT / f"signoff/{name}.toml")
         folder = Path(build) / name
         values, units = read_values(folder / "spec/values.csv")
         status = read_status(folder / "report.json")
         for row, spec in rows.items():
-            if row not in values:
-                lines.append(f"| {row} | {limit_text(spec)} | | | | {spec.get('unit', '')} | | {status.get(row, 'not run')} |")
-                continue
-            least, typical, greatest = spread(values[row])
-            source = {"model": "model fitted to extracted palwell_gm", "rules": "drawn layout"}.get(spec["figure"].split(".")[0], SOURCES[name])
-            lines.append(f"| {row} | {limit_text(spec)} | {number(least)} | {number(typical)} | {number(greatest)} | "
-                         f"{units[row]} | {source} | {status.get(row, 'not judged')} |")
+            entry = {"config": name, "row": row, "limit": limit_text(spec), "unit": spec.get("unit", ""),
+                     "least": None, "typical": None, "greatest": None, "source": "", "status": status.get(row, "not run")}
+            if row in values:
+                entry["least"], entry["typical"], entry["greatest"] = spread(values[row])
+                entry["unit"] = units[row]
+                entry["source"] = {"model": "model fitted to extracted palwell_gm",
+                                   "rules": "drawn layout"}.get(spec["figure"].split(".")[0], SOURCES[name])
+                entry["status"] = status.get(row, "not judged")
+            found.append(entry)
+    return found
+
+
+def table(found):
+    lines = ["| Row | Limit | Least | Typical | Greatest | Unit | From | Status |", "|---|---|---|---|---|---|---|---|"]
+    for entry in found:
+        lines.append(f"| {entry['row']} | {entry['limit']} | {number(entry['least'])} | {number(entry['typical'])} | "
+                     f"{number(entry['greatest'])} | {entry['unit']} | {entry['source']} | {entry['status']} |")
     return lines
 
 
-def main():
+def results(found):
+    """The README's table: the rows of RESULTS from the filter's configuration, each of which must have run."""
+    rows = {entry["row"]: entry for entry in found if entry["config"] == "palwell"}
+    lines = ["| Figure | Row | Limit | Least | Typical | Greatest | Unit | Status |", "|---|---|---|---|---|---|---|---|"]
+    for row, label in RESULTS.items():
+        entry = rows.get(row)
+        if entry is None or entry["least"] is None:
+            raise RowsError(f"the run gives no figure for {row}, a row of the README's table")
+        lines.append(f"| {label} | {row} | {entry['limit']} | {number(entry['least'])} | {number(entry['typical'])} | "
+                     f"{number(entry['greatest'])} | {entry['unit']} | {entry['status']} |")
+    return lines
+
+
+def replaced(path, begin, end, lines):
+    """The text of a file with lines put between its markers begin and end, the markers kept."""
+    path = Path(path)
+    if not path.is_file():
+        raise RowsError(f"{path}: no such file")
+    text = path.read_text()
+    if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
+        raise RowsError(f"{path}: the markers {begin} and {end} must appear once each, in that order")
+    head, rest = text.split(begin)
+    return head + "\n".join([begin, *lines, end]) + rest.split(end)[1]
+
+
+def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("run", help="the run that made the figures, as the datasheet should name it")
+    parser.add_argument("run", help="the run that made the figures, as the datasheet and README should name it")
     parser.add_argument("--build", default=str(ROOT / "build/signoff"))
     parser.add_argument("--sheet", default=str(ROOT / "doc/datasheet.md"))
-    arguments = parser.parse_args()
-    sheet = Path(arguments.sheet)
-    text = sheet.read_text()
-    if text.count(BEGIN) != 1 or text.count(END) != 1:
-        raise RowsError(f"{sheet}: the row table markers must appear once each")
-    lines = [BEGIN, f"Written by `python3 doc/rows.py` from {arguments.run}.", "",
-             *table(["palwell", "palwell_gm"], arguments.build), END]
-    head, rest = text.split(BEGIN)
-    sheet.write_text(head + "\n".join(lines) + rest.split(END)[1])
+    parser.add_argument("--readme", default=str(ROOT / "README.md"))
+    arguments = parser.parse_args(argv)
+    found = entries(["palwell", "palwell_gm"], arguments.build)
+    heading = [f"Written by `python3 doc/rows.py` from {arguments.run}.", ""]
+    readme = [*heading, *results(found), "",
+              "Least and greatest are taken over the corners that a row runs at, its own settings and its mismatch "
+              "samples, and typical is the typical corner. Every figure is simulated on transistors, palwell_gm "
+              "extracted and the other blocks schematic, except the model row. The datasheet gives every row."]
+    texts = {arguments.readme: replaced(arguments.readme, RESULTS_BEGIN, RESULTS_END, readme),
+             arguments.sheet: replaced(arguments.sheet, BEGIN, END, [*heading, *table(found)])}
+    for path, text in texts.items():
+        Path(path).write_text(text)
 
 
 if __name__ == "__main__":

@@ -11,6 +11,7 @@ CASES = ROOT / "tests/cases"
 SCRIPT = str(ROOT / "benches/datasheet.py")
 sys.path.insert(0, str(ROOT / "benches"))
 import datasheet  # noqa: E402
+import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 TAU = 100e-6
@@ -151,11 +152,22 @@ def test_swing_edges_refuse_a_short_sweep_an_inverted_output_and_a_missing_centr
         datasheet.swing_edges(vin[vin > 1.0], vout[vin > 1.0])
 
 
+def ladder(vin):
+    """Taps and one pair source that follow VIN: the tap spacing falls 1/V above 1.5 V, and the source
+    overtakes the lower well of its pair below 0.45 V."""
+    vin = np.asarray(vin, float)
+    spacing = 0.2 * np.where(vin > 1.5, 1 - (vin - 1.5), 1.0)
+    w2n = vin + 1.2
+    return {"v(xdut.w2n)": w2n, "v(xdut.w1n)": w2n + 0.1, "v(xdut.w1p)": w2n + 0.1 + spacing,
+            "v(xdut.w2p)": w2n + 0.2 + spacing, "v(xdut.xgm1.sp2)": w2n - np.minimum(0.2, 2 * (vin - 0.45))}
+
+
 def ramp(vin, vout):
     """The follower's table for an input that runs down from 0.9 V to the bottom, up to the top, and holds."""
     down = np.linspace(0.9, vin[0], 400)
     driven = np.concatenate([np.full(20, 0.9), down, np.linspace(vin[0], vin[-1], 1700)[1:], np.full(50, vin[-1])])
-    return {"time": np.arange(len(driven)) * 5e-6, "v(vin)": driven, "v(vout)": np.interp(driven, vin, vout)}
+    return {"time": np.arange(len(driven)) * 5e-6, "v(vin)": driven, "v(vout)": np.interp(driven, vin, vout),
+            **ladder(driven)}
 
 
 def test_rising_sweep_keeps_the_rise_only():
@@ -178,6 +190,105 @@ def test_command_line_prints_the_swing(tmp_path):
     printed = figures(done.stdout)
     assert printed["swing_low_v"] == pytest.approx(1.076, abs=2e-3)
     assert printed["swing_high_v"] == pytest.approx(2.749, abs=2e-3)
+    assert printed["input_low_v"] == pytest.approx(0.45, abs=3e-3)
+    assert printed["input_high_v"] == pytest.approx(1.55, abs=3e-3)
+    assert "on a pair junction below and on the tap spacing above" in done.stderr
+
+
+def test_command_line_swing_needs_the_taps(tmp_path):
+    path = tmp_path / "swing.dat"
+    table = ramp(*follower())
+    write_table(path, {name: values for name, values in table.items() if "w1" not in name})
+    done = subprocess.run([sys.executable, SCRIPT, "swing", str(path)], capture_output=True, text=True)
+    assert done.returncode != 0 and " = " not in done.stdout
+
+
+# INPUT RANGE
+
+def test_input_range_ends_on_the_gain_when_the_rest_holds():
+    vin, vout = follower()
+    flat, positive = np.full(len(vin), 0.2), np.full(len(vin), 0.1)
+    (low, low_end), (high, high_end) = datasheet.input_range(vin, vout, flat, positive)
+    assert (low, high) == (pytest.approx(0.375, abs=2e-3), pytest.approx(2.05, abs=2e-3))
+    assert low_end == high_end == "the gain"
+
+
+def test_input_range_ends_on_the_spacing_and_the_junction_on_either_side():
+    vin, vout = follower()
+    taps = ladder(vin)
+    spacing = taps["v(xdut.w1p)"] - taps["v(xdut.w1n)"]
+    margin = taps["v(xdut.w2n)"] - taps["v(xdut.xgm1.sp2)"]
+    (low, low_end), (high, high_end) = datasheet.input_range(vin, vout, spacing, margin)
+    assert (low, low_end) == (pytest.approx(0.45, abs=2e-3), "a pair junction")
+    assert (high, high_end) == (pytest.approx(1.55, abs=2e-3), "the tap spacing")
+    mirrored = 2.4 - vin
+    (low, low_end), (high, high_end) = datasheet.input_range(vin, vout, np.interp(mirrored, vin, spacing),
+                                                             np.interp(mirrored, vin, margin))
+    assert (low, low_end) == (pytest.approx(0.85, abs=2e-3), "the tap spacing")
+    assert (high, high_end) == (pytest.approx(1.95, abs=2e-3), "a pair junction")
+
+
+def test_input_range_refuses_a_short_or_falling_sweep_and_a_centre_out_of_range():
+    vin, vout = follower()
+    flat, positive = np.full(len(vin), 0.2), np.full(len(vin), 0.1)
+    inside = (vin > 0.5) & (vin < 1.9)
+    with pytest.raises(MeasureError, match="widen"):
+        datasheet.input_range(vin[inside], vout[inside], flat[inside], positive[inside])
+    with pytest.raises(MeasureError):
+        datasheet.input_range(vin[::-1], vout[::-1], flat, positive)
+    with pytest.raises(MeasureError, match="out of its range"):
+        datasheet.input_range(vin, vout, flat, np.where(np.abs(vin - 0.9) < 0.01, -0.01, 0.1))
+    with pytest.raises(MeasureError, match="sign"):
+        datasheet.input_range(vin, vout, -flat, positive)
+
+
+def test_pair_margin_takes_the_lower_well_at_each_point_in_either_order():
+    table = measure.read_table(CASES / "wells.dat")
+    margin = datasheet.pair_margin(table)
+    assert np.min(margin) == pytest.approx(measure.well_margin(table))
+    assert len(margin) == len(table["time"])
+    wells = {"v(w2p)": np.array([2.6, 2.6]), "v(w2n)": np.array([2.0, 2.0])}
+    sources = {"v(xgm1.sp2)": np.array([1.8, 1.9]), "v(xgm2.sm2)": np.array([1.95, 1.7])}
+    assert list(datasheet.pair_margin(wells | sources)) == pytest.approx([0.05, 0.1])
+    assert list(datasheet.pair_margin(dict(reversed(list((wells | sources).items()))))) == pytest.approx([0.05, 0.1])
+    with pytest.raises(MeasureError):
+        datasheet.pair_margin({"time": table["time"], "v(xdut.w2p)": table["v(xdut.w2p)"]})
+
+
+# TONES
+
+def tones(gains, stop=4e-3, step=0.2e-6):
+    """VIN and VOUT of three 50 mV tones at 1, 20 and 100 kHz, passed with the given gains and some phase."""
+    time = np.arange(0, stop + step / 2, step)
+    vin = 0.9 + sum(0.05 * np.sin(2 * np.pi * frequency * time) for frequency in (1e3, 20e3, 100e3))
+    vout = 1.6 + sum(0.05 * gain * np.sin(2 * np.pi * frequency * time - phase)
+                     for frequency, gain, phase in zip((1e3, 20e3, 100e3), gains, (0.2, 2.0, 3.0)))
+    return {"time": time, "v(vin)": vin, "v(vout)": vout}
+
+
+def test_command_line_prints_the_gain_and_both_rejections(tmp_path):
+    path = tmp_path / "tones.dat"
+    write_table(path, tones((0.99, 1 / 16, 1 / 400)))
+    done = subprocess.run([sys.executable, SCRIPT, "tones", str(path)], capture_output=True, text=True, check=True)
+    printed = figures(done.stdout)
+    assert printed["gain_1k_db"] == pytest.approx(20 * math.log10(0.99), abs=0.005)
+    assert printed["rejection_20k_db"] == pytest.approx(24.08 + 20 * math.log10(0.99), abs=0.02)
+    assert printed["rejection_100k_db"] == pytest.approx(52.04 + 20 * math.log10(0.99), abs=0.05)
+
+
+def test_command_line_tones_keeps_the_sign_of_a_rise(tmp_path):
+    path = tmp_path / "tones.dat"
+    write_table(path, tones((1.0, 2.0, 0.5)))
+    done = subprocess.run([sys.executable, SCRIPT, "tones", str(path)], capture_output=True, text=True, check=True)
+    printed = figures(done.stdout)
+    assert printed["rejection_20k_db"] == pytest.approx(-6.02, abs=0.02)
+    assert printed["rejection_100k_db"] == pytest.approx(6.02, abs=0.02)
+
+
+@pytest.mark.parametrize("name", ["swing_garbled.dat", "absent.dat", "startup_no_vin.dat"])
+def test_command_line_tones_fails_on_a_bad_table(name):
+    done = subprocess.run([sys.executable, SCRIPT, "tones", str(CASES / name)], capture_output=True, text=True)
+    assert done.returncode != 0 and " = " not in done.stdout
 
 
 @pytest.mark.parametrize("name", ["swing_garbled.dat", "absent.dat", "startup_no_vin.dat"])

@@ -53,3 +53,70 @@ def test_stretch_rows_take_their_status_from_the_notes(tmp_path):
     path.write_text('{"checks": {"spec": {"items": [], "notes": ["stretch row linear_range_stretch, missed on the '
                     'schematic: 175.87 mV (at least 200) at slow_cold"]}}}')
     assert rows.read_status(path) == {"linear_range_stretch": "missed (stretch)"}
+
+
+# README AND DATASHEET FROM ONE RUN
+
+def build_of(tmp_path, rows):
+    """A build folder as signoff leaves it, with the given {row: [(where, value)]} for the filter."""
+    for name, values in (("palwell", rows), ("palwell_gm", {"linear_range": [("typical", 190.0)]})):
+        folder = tmp_path / "build" / name
+        (folder / "spec").mkdir(parents=True)
+        lines = ["row,where,value,unit,netlist"]
+        lines += [f"{row},\"{where}\",{value},u,extracted" for row, pairs in values.items() for where, value in pairs]
+        (folder / "spec/values.csv").write_text("\n".join(lines) + "\n")
+        items = ", ".join(f'{{"name": "{row}", "status": "pass"}}' for row in values)
+        (folder / "report.json").write_text(f'{{"checks": {{"spec": {{"items": [{items}]}}}}}}')
+    return tmp_path / "build"
+
+
+def documents(tmp_path):
+    readme, sheet = tmp_path / "README.md", tmp_path / "datasheet.md"
+    readme.write_text(f"# Palwell\n\nBefore.\n\n{rows.RESULTS_BEGIN}\nold\n{rows.RESULTS_END}\n\nAfter.\n")
+    sheet.write_text(f"# Datasheet\n\n{rows.BEGIN}\nold\n{rows.END}\n\nRest.\n")
+    return readme, sheet
+
+
+def every_result(offset=3.0):
+    values = {row: [("typical", 10.0), ("slow_cold", 5.0), ("fast_hot", 20.0)] for row in rows.RESULTS}
+    values["offset"] = [("typical, sigma of 30 samples", offset)]
+    return values
+
+
+def test_readme_and_datasheet_come_from_the_same_run(tmp_path):
+    readme, sheet = documents(tmp_path)
+    build = build_of(tmp_path, every_result())
+    rows.main(["the run on commit abc", "--build", str(build), "--sheet", str(sheet), "--readme", str(readme)])
+    text = readme.read_text()
+    assert text.startswith("# Palwell\n\nBefore.\n\n") and text.endswith("\n\nAfter.\n") and "old" not in text
+    assert "from the run on commit abc." in text and "from the run on commit abc." in sheet.read_text()
+    lines = [line for line in text.splitlines() if line.startswith("| ") and " | pass |" in line]
+    assert [line.split(" | ")[1] for line in lines] == list(rows.RESULTS)
+    assert f"| {rows.RESULTS['thd']} | thd | at most -35 | 5 | 10 | 20 | u | pass |" in text
+    assert "| offset | at most 10 | 3 | 3 | 3 | u | pass |" in text
+    assert "| linear_range | at least 150 | 190 | 190 | 190 | u | extracted palwell_gm alone | pass |" in sheet.read_text()
+    assert sheet.read_text().endswith("\n\nRest.\n")
+
+
+def test_a_missing_main_row_fails_and_leaves_both_files(tmp_path):
+    readme, sheet = documents(tmp_path)
+    values = every_result()
+    del values["noise"]
+    before = readme.read_text(), sheet.read_text()
+    with pytest.raises(rows.RowsError, match="noise"):
+        rows.main(["a run", "--build", str(build_of(tmp_path, values)), "--sheet", str(sheet), "--readme", str(readme)])
+    assert (readme.read_text(), sheet.read_text()) == before
+
+
+def test_markers_missing_doubled_or_reversed_fail(tmp_path):
+    path = tmp_path / "README.md"
+    for text in ("no markers\n", f"{rows.RESULTS_BEGIN}\n{rows.RESULTS_BEGIN}\n{rows.RESULTS_END}\n",
+                 f"{rows.RESULTS_END}\n{rows.RESULTS_BEGIN}\n"):
+        path.write_text(text)
+        with pytest.raises(rows.RowsError):
+            rows.replaced(path, rows.RESULTS_BEGIN, rows.RESULTS_END, ["x"])
+    with pytest.raises(rows.RowsError):
+        rows.replaced(tmp_path / "absent.md", rows.RESULTS_BEGIN, rows.RESULTS_END, ["x"])
+    path.write_text(f"a\n{rows.RESULTS_BEGIN}\nold\n{rows.RESULTS_END}\nb\n")
+    assert rows.replaced(path, rows.RESULTS_BEGIN, rows.RESULTS_END, ["x", "y"]) == \
+        f"a\n{rows.RESULTS_BEGIN}\nx\ny\n{rows.RESULTS_END}\nb\n"
