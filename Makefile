@@ -56,7 +56,7 @@ model-spectrum: kit $(VENV)/done $(GDS)
 	python3 benches/model_records.py spectrum $(REUSE)
 
 datasheet-figures: kit $(VENV)/done $(GDS)
-	python3 benches/records.py datasheet-figures --jobs 3
+	python3 benches/records.py datasheet-figures --jobs 2
 
 sizing: kit $(VENV)/done
 	python3 sizing/gmid.py --process tt --temp 27

@@ -13,11 +13,13 @@ CORNERS = ["typical", "slow_cold", "fast_hot"]
 CODES = {0: ["bit4=0"], 31: ["bit4=1", "bit3=1", "bit2=1", "bit1=1", "bit0=1"]}
 DATASHEET_BENCHES = ["startup", "swing", "tones", "psrr", "gain", "power", "offset", "ibias"]
 FOLDERS = {"datasheet-figures": "datasheet"}
+# parallel signoff sim runs; the datasheet record shares the machine, so it takes two
+JOBS = {"datasheet-figures": 2}
 
 
 def simulate(config, bench, corner, at, folder):
     """One signoff sim run: the lines that it printed for the bench and its rows, and whether it gave figures."""
-    command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0", "--out", str(folder)]
+    command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0", "-j", "1", "--out", str(folder)]
     for setting in at:
         command += ["--at", setting]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
@@ -57,25 +59,27 @@ INTRO = {
                           "that gain and the tap spacing W1P - W1N both stay within 5 % of their values at 0.9 V and "
                           "every pair source-well junction stays reverse-biased. The output impedance rout_kohm is "
                           "taken at 1 kHz with the 2 pF load. The tones bench powers up with IBIAS 200 us after VDD and "
-                          "then applies 50 mV tones at 1, 20 and 100 kHz together. It gives VOUT over VIN at 1 kHz, and "
+                          "then applies tones of 50 mV amplitude at 1, 20 and 100 kHz together. It gives VOUT over VIN at 1 kHz, and "
                           "each rejection is that gain over the gain at the higher tone, all over the last two periods "
                           "of 1 kHz. PSRR is 20 log10 |v(vdd)/v(vout)| for an AC signal on VDD with the input quiet. "
                           "The gain bench gives the small-signal gain, VOUT over VIN, at 1 Hz (gain_dc_db), 1 kHz, 20 "
                           "kHz and 100 kHz. The offset bench gives VOUT - VIN (offset_mv) and VOUT - OUTF "
                           "(follower_shift_mv) at 0.9 V in, and the ibias bench the voltage of the IBIAS pin, fed 100 "
-                          "nA PTAT at 27 C, at codes 16, 0 and 31."),
+                          "nA PTAT at 27 C, at codes 16, 0 and 31, with the tail line VBT at each code to show that "
+                          "the code took."),
 }
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("record", choices=sorted(INTRO))
-    parser.add_argument("--jobs", type=int, default=6)
+    parser.add_argument("--jobs", type=int)
     arguments = parser.parse_args()
     runs = runs_of(arguments.record)
+    jobs = arguments.jobs or JOBS.get(arguments.record, 6)
     folder = ROOT / "build/records" / FOLDERS.get(arguments.record, arguments.record)
 
-    with ThreadPoolExecutor(arguments.jobs) as pool:
+    with ThreadPoolExecutor(jobs) as pool:
         results = list(pool.map(lambda item: simulate(*item[1][1:], folder / f"run{item[0]}"), enumerate(runs)))
 
     failed = sum(not clean for _, clean in results)
