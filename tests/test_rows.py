@@ -1,3 +1,4 @@
+import subprocess
 import sys
 from pathlib import Path
 
@@ -120,3 +121,35 @@ def test_markers_missing_doubled_or_reversed_fail(tmp_path):
     path.write_text(f"a\n{rows.RESULTS_BEGIN}\nold\n{rows.RESULTS_END}\nb\n")
     assert rows.replaced(path, rows.RESULTS_BEGIN, rows.RESULTS_END, ["x", "y"]) == \
         f"a\n{rows.RESULTS_BEGIN}\nx\ny\n{rows.RESULTS_END}\nb\n"
+
+
+# COMMAND LINE
+
+def run_rows(tmp_path, build, readme, sheet):
+    return subprocess.run([sys.executable, str(ROOT / "doc/rows.py"), "the run on commit abc", "--build", str(build),
+                           "--sheet", str(sheet), "--readme", str(readme)], capture_output=True, text=True)
+
+
+def test_command_line_writes_both_files_from_a_build_folder(tmp_path):
+    readme, sheet = documents(tmp_path)
+    done = run_rows(tmp_path, build_of(tmp_path, every_result()), readme, sheet)
+    assert done.returncode == 0, done.stderr
+    assert "| power at mid code | power | at most 10 | 5 | 10 | 20 | u | pass |" in readme.read_text()
+    assert "| noise | at most 200 | 5 | 10 | 20 | u | extracted palwell_gm, other blocks schematic | pass |" in sheet.read_text()
+
+
+def test_command_line_fails_plainly_on_a_missing_row_folder_or_marker(tmp_path):
+    readme, sheet = documents(tmp_path)
+    values = every_result()
+    del values["power"]
+    before = readme.read_text(), sheet.read_text()
+    done = run_rows(tmp_path, build_of(tmp_path, values), readme, sheet)
+    assert done.returncode != 0 and done.stderr.startswith("rows.py: ") and "power" in done.stderr
+    assert "Traceback" not in done.stderr and (readme.read_text(), sheet.read_text()) == before
+
+    done = run_rows(tmp_path, tmp_path / "no_build", readme, sheet)
+    assert done.returncode != 0 and "no such table" in done.stderr and "Traceback" not in done.stderr
+
+    readme.write_text("# Palwell\n\nNo table yet.\n")
+    done = run_rows(tmp_path, build_of(tmp_path / "whole", every_result()), readme, sheet)
+    assert done.returncode != 0 and "markers" in done.stderr and sheet.read_text() == before[1]
