@@ -41,16 +41,63 @@ RTL and goes through no OpenROAD flow.
 | `palwell_follower` | pMOS source follower, 500 nA, well on its source |
 | `palwell` | top level in `cells/palwell.spice`, with the two capacitors and estimated wire loads |
 
-## Pins
+## Instance and pins
 
-| Pin | Direction | Level |
-|---|---|---|
-| VIN | input | 0.9 V common mode, up to 300 mVpp, from a 10 kOhm source |
-| VOUT | output | VIN plus about 0.7 V, into 2 pF |
-| IBIAS | input | PTAT current into the pin, 100 nA at 27 C |
-| TRIM4..TRIM0 | input | static, 0 or VDD, through 1 kOhm in the benches |
-| VDD | supply | 3.0 to 3.6 V |
-| VSS | supply | ground |
+The filter is the subcircuit `palwell` in `cells/palwell.spice`. That file holds the top level only, so a
+netlist must also include the six leaves `cells/palwell_gm.spice`, `palwell_ladder`, `palwell_servo`,
+`palwell_bias`, `palwell_trim` and `palwell_follower` (one file each in `cells/`). The figures in this
+datasheet simulate palwell_gm from its extracted layout, and the schematic in `cells/palwell_gm.spice` stands
+in for it elsewhere.
+
+    xfilter vin vout ibias trim4 trim3 trim2 trim1 trim0 vdd vss palwell
+
+| Order | Pin | Direction | Level |
+|---|---|---|---|
+| 1 | VIN | input | 0.9 V common mode, up to 300 mVpp, from a 10 kOhm source |
+| 2 | VOUT | output | VIN plus the follower shift (0.60 to 0.77 V), into 2 pF |
+| 3 | IBIAS | input | PTAT current into the pin, 100 nA at 27 C (see Bias input) |
+| 4 to 8 | TRIM4, TRIM3, TRIM2, TRIM1, TRIM0 | input | static 0 or VDD, TRIM4 the most significant bit, driven through 1 kOhm in the benches |
+| 9 | VDD | supply | 3.0 to 3.6 V |
+| 10 | VSS | supply | ground |
+
+The operating point needs starting guesses. `benches/host.sp` gives them as `.nodeset` lines on the bias
+lines, V1, OUTF, VOUT, VLG and the five taps, and a netlist that instances the filter should copy them.
+Without them, Newton fails at ss and 0 C and ngspice falls back to a transient operating point that stops
+while VBN is still charging. Every bench runs with `method=gear reltol=1e-4 trtol=1`.
+
+## Kit libraries
+
+The filter uses sg13_hv_nmos, sg13_hv_pmos, rhigh, rppd and cap_cmim, so a netlist needs three model
+libraries of the IHP SG13G2 kit and the compiled models behind them. The libraries are under
+`$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/`, each with a section for the corner.
+
+| Library | Devices | typical | slow_cold | fast_hot | Mismatch |
+|---|---|---|---|---|---|
+| `cornerMOShv.lib` | sg13_hv_nmos, sg13_hv_pmos | `mos_tt` | `mos_ss` | `mos_ff` | `mos_tt_mismatch` |
+| `cornerRES.lib` | rhigh, rppd | `res_typ` | `res_wcs` | `res_bcs` | `res_typ_mismatch` |
+| `cornerCAP.lib` | cap_cmim | `cap_typ` | `cap_wcs` | `cap_bcs` | `cap_typ_mismatch` |
+
+    .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
+    .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+    .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+
+The MOS models are PSP 103 and the poly resistors R3-CMC, both compiled by OpenVAF and shipped in
+`$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/`. They are loaded in `.spiceinit` before the netlist is read:
+
+    osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
+    osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi
+    osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
+
+`psp103_nqs.osdi` serves only the kit's RF variant, which the filter does not use. Without it ngspice prints
+a warning for every MOS instance and ignores that model card. `signoff` also loads the low-voltage MOS, HBT,
+diode and bond-pad libraries and `mosvar.osdi`, none of which the filter instances.
+
+We checked this list once at commit e4af724 with a deck that held only these three libraries, these three
+compiled models, the seven cell files (palwell_gm as schematic), the starting guesses of `benches/host.sp`
+and 100 nA with 1 GOhm into IBIAS. Its 1 ms transient at typical ran without an error and put the IBIAS pin
+at 0.5254 V, as in the record below. A first version of the deck, with no starting guesses and an ideal
+100 nA source, failed its gmin and source stepping at typical, and its transient stopped on a time step too
+small at IBIAS.
 
 ## Operating conditions
 
@@ -130,27 +177,87 @@ trim DAC by `trim_weights`, two well taps of one pair swapped in schematic and l
 
 ## Beyond the rows
 
-These figures come from `make datasheet-figures` (record `doc/records/datasheet_figures.md`, written on
-2026-12-24 at commit a3d269a, whose working tree held these benches before they were committed) and from the
-trim table of the model (`doc/records/model_trim_table.md`). They are measured at the mid code, palwell_gm extracted, and no
-row judges them.
+These figures come from the datasheet record `doc/records/datasheet_figures.md`, written by
+`make datasheet-figures` on 2026-12-24 at commit bccd666 (24 runs of `signoff sim benches/datasheet.toml`, one
+bench at one corner each, all of which gave figures). Every run is at the mid code with no mismatch, and
+simulates palwell_gm from its extracted layout and the other blocks from their schematics. No row judges
+these figures, except that the power run at typical is the `power` row's own bench.
 
-| Figure | typical | slow_cold | fast_hot | Source |
+| Figure | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|
-| supply rejection at 1 kHz, VDD to VOUT | 56.3 dB | 56.5 dB | 54.7 dB | psrr bench |
-| supply rejection at 10 kHz | 41.4 dB | 41.6 dB | 40.3 dB | psrr bench |
-| start-up, IBIAS 200 us after VDD | 234 us | 290 us | 204 us | startup bench |
-| start-up, VDD and IBIAS ramped together over 1 ms | 34 us | 25 us | 29 us | startup bench |
-| output range, gain within 5 % of its value at 0.9 V in | 0.92 to 3.06 V | 0.98 to 2.78 V | 0.85 to 3.32 V | swing bench |
-| output impedance at 1 kHz | 128 kOhm | 130 kOhm | 126 kOhm | swing bench |
+| power from VDD, IBIAS included | 4.77 uW | 3.70 uW | 6.62 uW | power |
+| gain at 1 Hz, standing for DC | -0.027 dB | -0.027 dB | -0.028 dB | gain |
+| gain at 1 kHz | -0.035 dB | -0.038 dB | -0.034 dB | gain |
+| gain at 20 kHz | -25.19 dB | -27.55 dB | -22.71 dB | gain |
+| gain at 100 kHz | -42.76 dB | -43.23 dB | -42.52 dB | gain |
+| rejection at 20 kHz against 1 kHz | 25.20 dB | 27.55 dB | 22.71 dB | tones |
+| rejection at 100 kHz against 1 kHz | 42.69 dB | 43.17 dB | 42.44 dB | tones |
+| supply rejection at 1 kHz, VDD to VOUT | 59.2 dB | 59.6 dB | 56.5 dB | psrr |
+| supply rejection at 10 kHz | 41.2 dB | 41.2 dB | 40.3 dB | psrr |
+| start-up, IBIAS 200 us after VDD | 253 us | 320 us | 202 us | startup |
+| start-up, VDD and IBIAS ramped together over 1 ms | 35 us | 28 us | 28 us | startup |
+| input range, VIN | 0.238 to 1.630 V | 0.222 to 1.368 V | 0.306 to 1.834 V | swing |
+| output range, VOUT | 0.93 to 3.06 V | 0.99 to 2.78 V | 0.86 to 3.32 V | swing |
+| DC gain at 0.9 V in | 0.9968 | 0.9969 | 0.9967 | swing |
+| output impedance at 1 kHz | 127.7 kOhm | 130.2 kOhm | 126.2 kOhm | swing |
+| offset, VOUT - VIN at 0.9 V in | 689.3 mV | 766.9 mV | 595.1 mV | offset |
+| follower shift, VOUT - OUTF | 689.6 mV | 767.0 mV | 595.5 mV | offset |
 | trim step near 5 kHz, per code | 78 Hz | 70 Hz | 88 Hz | model trim table |
+
+The `power` row is judged at typical only, as the specification states power there. The other two corners
+are given for supply planning. Power is highest at fast_hot, where the PTAT bias is 14 % above its 27 C value
+and the supply is 3.6 V. The row table's 4.65 uW comes from the earlier run on 1beb813, before the pair,
+replica and tail sizes changed.
+
+The trim step is taken from the model's trim table (`doc/records/model_trim_table.md`), whose model bench
+runs were made at commit a3d269a, also before that change.
+
+The tones run powers up with IBIAS 200 us after VDD and then applies tones of 50 mV amplitude at 1, 20 and
+100 kHz together. Each rejection is the gain at 1 kHz over the gain at the higher tone, both taken over the
+last two periods of 1 kHz. The same rejections taken from the gain bench's AC run agree within 0.05 dB. At
+20 kHz the spread over the corners follows the untrimmed corner frequency at the mid code.
 
 Start-up runs from the later of VDD and IBIAS reaching its final value until VOUT stays within 1 % of its
 settled level. The late IBIAS is the slower order at every corner.
 
+The input range is the unbroken span of VIN about 0.9 V in which dVOUT/dVIN and the tap spacing W1P - W1N
+both stay within 5 % of their values at 0.9 V and every pair source-well junction stays reverse-biased. The
+output range is the VOUT span over which that gain alone holds. At typical and slow_cold the range ends on the
+gain below and on the tap spacing above, and at fast_hot on the tap spacing at both ends (the swing runs'
+`post.log` in their run folders). At each upper end the top tap W2P has come within 35 to 40 mV of VDD in
+the runs' tables, so the ladder's top mirror has run out of headroom. That end follows the supply and is
+lowest at slow_cold, 318 mV above the peak of a 300 mVpp input.
+
+### Offset and the follower
+
+VOUT sits one follower shift above OUTF, and OUTF settles to VIN by feedback. The filter's own offset, OUTF -
+VIN, is the difference of the two rows above: -0.29 mV at typical, -0.15 mV at slow_cold and -0.48 mV at
+fast_hot, with no mismatch. Almost all of VOUT - VIN is the follower shift, which moves by 172 mV over the
+corners. A following stage must take VOUT as 0.60 to 0.77 V above VIN, or take its reference from a matched
+follower. The mismatch of the filter and the follower together is the `offset` row.
+
 The output is a pMOS source follower biased at 500 nA. Every bench loads it with 2 pF, where 128 kOhm puts
 its output pole near 600 kHz. A larger capacitive load lowers that pole in proportion. No resistive load was
 simulated, and one would take its current from the follower's 500 nA bias.
+
+### Bias input
+
+IBIAS takes a current into the pin, sourced from VDD. Inside, the pin runs through 2 kOhm of rppd into the
+diode-connected nMOS that sets VBN, so the pin sinks the current to VSS. Every bench feeds 100 nA at 27 C,
+proportional to absolute temperature (91.0 nA at 0 C, 114.3 nA at 70 C), from a source with 1 GOhm across it
+(`benches/host.sp`). Every current of the filter is a copy of it.
+
+The pin voltage is the VBN diode's, and the code does not move it. The record sets codes 16, 0 and 31 in one
+run per corner and reads the tail line VBT beside the pin to show that each code took.
+
+| Corner | VDD | IBIAS | Pin at codes 16, 0 and 31 | Headroom for the source, VDD - pin | VBT at codes 0, 16 and 31 |
+|---|---|---|---|---|---|
+| typical | 3.3 V | 100.0 nA | 0.525 V | 2.77 V | 2.384, 2.337 and 2.298 V |
+| slow_cold | 3.0 V | 91.0 nA | 0.599 V | 2.40 V | 2.029, 1.986 and 1.951 V |
+| fast_hot | 3.6 V | 114.3 nA | 0.429 V | 3.17 V | 2.740, 2.686 and 2.641 V |
+
+The source must therefore hold its current with its output anywhere from 0.43 to 0.60 V, and it has at
+least 2.40 V across it (3.0 V and 0 C). The current must flow into the pin, because the pin only sinks.
 
 ## Transconductor and model
 
@@ -325,4 +432,7 @@ with palwell_gm extracted.
 - Mismatch is run at the typical corner only, with 30 fixed-seed samples for the offset and linear-range
   rows.
 - No resistive output load was simulated.
+- The figures beyond the rows are at the mid code with no mismatch. The IBIAS pin was read at the nominal
+  PTAT current only, so its voltage over a range of bias currents was not run.
+- The list of kit libraries was checked once, at typical with palwell_gm as schematic.
 - The design holds no logic, so there is no RTL, no logic bench and no OpenROAD flow.
