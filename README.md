@@ -58,7 +58,8 @@ make test      # unit tests, then signoff run on both configurations in signoff/
 Both set up their own Python environment in `build/` and build the GDS. `make gds` writes
 `build/gds/palwell_gm.gds`, the record targets below write `doc/records/`, `make sizing` remakes the gm/ID
 tables in `sizing/tables/`, and `make plots` remakes the plots in `doc/`. `python3 doc/rows.py RUN` rewrites
-the datasheet's row table from the reports that `make test` leaves in `build/signoff/`.
+the datasheet's row table and the README's results from the reports that `make test` leaves in
+`build/signoff/`.
 
 ## Behavioural model
 
@@ -93,8 +94,10 @@ commit and run folders:
   parameters of a model bench run at each corner: THD against amplitude (0.1 to 1.5 Vpp) and frequency
   (100 Hz to 5 kHz), the corner at every code, and a 200-period spectrum of a 300 mVpp, 1 kHz tone. Each
   reruns one point on transistors and compares the two.
-- `make datasheet-figures` runs the psrr, startup and swing benches of `benches/datasheet.toml` at the three
-  corners.
+- `make datasheet-figures` runs the startup, swing, tones, psrr, gain, power, offset and ibias benches of
+  `benches/datasheet.toml` at the three corners (commit bccd666): the figures a user looks for beyond the
+  rows, such as power and the follower's shift at every corner, the passband gain, the rejection at 20 and
+  100 kHz, the input range and the IBIAS pin's compliance.
 
 The design review and its coverage are in `doc/design_review.rst`, and each design failure met so far has a
 note in `doc/notes/`.
