@@ -45,15 +45,17 @@ crossings: kit $(VENV)/done $(GDS)
 trim-ends: kit $(VENV)/done $(GDS)
 	python3 benches/records.py trim-ends
 
-# behavioural-model records with one point each on transistors (REUSE=--reuse keeps the runs in build/records/model)
+# behavioural-model records checked on transistors at their extremes, two runs at a time
+# (RECORD_RUNS sets the folder of their runs, REUSE=--reuse keeps the signoff runs already there)
+RECORD_RUNS ?= build/records
 model-thd: kit $(VENV)/done $(GDS)
-	python3 benches/model_records.py thd $(REUSE)
+	python3 benches/model_records.py thd --out $(RECORD_RUNS) --jobs 2 $(REUSE)
 
 model-trim: kit $(VENV)/done $(GDS)
-	python3 benches/model_records.py trim $(REUSE)
+	python3 benches/model_records.py trim --out $(RECORD_RUNS) --jobs 2 $(REUSE)
 
 model-spectrum: kit $(VENV)/done $(GDS)
-	python3 benches/model_records.py spectrum $(REUSE)
+	python3 benches/model_records.py spectrum --out $(RECORD_RUNS) --jobs 2 $(REUSE)
 
 datasheet-figures: kit $(VENV)/done $(GDS)
 	python3 benches/records.py datasheet-figures --jobs 3

@@ -22,10 +22,13 @@ import trim  # noqa: E402
 from fit import card_line  # noqa: E402
 
 CONFIG = "signoff/palwell.toml"
+POINT_CONFIG = "benches/model_records.toml"
 CORNERS = ("typical", "slow_cold", "fast_hot")
-RUNS = ROOT / "build/records/model"
+DEFAULT_OUTPUT = Path("build/records")
+OUTPUT = ROOT / DEFAULT_OUTPUT
+RUNS = OUTPUT / "model"
 RECORDS = ROOT / "doc/records"
-JOBS = 3                                   # ngspice processes at once
+JOBS = 2                                   # signoff and ngspice runs at once, one core each
 
 # STIMULUS
 AMPLITUDES_VPP = tuple(round(0.1 * step, 1) for step in range(1, 16))
@@ -37,7 +40,12 @@ SETTLE_PERIODS = 5
 THD_PERIODS = 10
 SPECTRUM_PERIODS = 200
 SPECTRUM_HARMONICS = tuple(range(2, 11))
-BENCH_THD_PERIODS = 2                      # as measure.py thd judges thd.dat
+
+# TRANSISTOR POINTS
+# the easy point and the largest amplitude and highest frequency of the sweeps, at every corner
+TRANSISTOR_POINTS = ((TONE_VPP, TONE_HZ), (max(AMPLITUDES_VPP), TONE_HZ), (TONE_VPP, max(FREQUENCIES_HZ)))
+TRANSISTOR_WINDOW_S = 2e-3                 # end of thd_point.dat, whole periods of every tone above
+AGREEMENT_DB = 3.0
 
 # TRIM
 MID_CODE = 16
@@ -47,9 +55,14 @@ TARGET_HZ = 5000.0
 PAIR_CURRENTS = ("i1", "i2", "i3", "i4", "i5")
 MODELS = {"t": "palwell_gm_t", "q": "palwell_gm_q"}
 
+# config and finished product of each signoff bench
+BENCHES = {"model": (CONFIG, "model_params.spice"), "dac": (CONFIG, "dac.dat"),
+           "thd_point": (POINT_CONFIG, "thd_point.dat"), "trim_codes": (POINT_CONFIG, f"code{TRANSISTOR_CODES[-1]}.dat")}
+
 # the pair currents are a few nA, so abstol is set far below its 1 pA default
 # interp writes the output on the fixed step, which the spectrum relies on
 OPTIONS = (".options interp reltol=1e-6 abstol=1e-16 vntol=1e-9",)
+STARTED = datetime.datetime.now(datetime.timezone.utc)
 
 
 class RecordError(Exception):
@@ -146,15 +159,6 @@ def scaled_card(values, ratio):
 
 # SPECTRA
 
-def harmonic_dbc(time, signal, frequency, periods, harmonic):
-    """Level of one harmonic against the fundamental over the last whole periods."""
-    span = periods / frequency
-    fundamental = measure.tone(time, signal, frequency, span)
-    check_fundamental(fundamental, signal)
-    level = measure.tone(time, signal, harmonic * frequency, span)
-    return 20 * math.log10(max(level, 1e-30) / fundamental)
-
-
 def check_fundamental(amplitude, signal):
     # rounding leaves a few aV in a flat record, so the tone must reach a share of the swing and 1 nV
     if not amplitude >= max(1e-9, 1e-3 * np.ptp(signal) / 2):
@@ -191,6 +195,80 @@ def spectrum(time, signal, frequency, periods, harmonics=SPECTRUM_HARMONICS, poi
     return {"harmonics": {k: levels[k * int(periods)] for k in harmonics},
             "floor_dbc": float(np.median(levels[rest])),
             "spur_dbc": float(levels[spur]), "spur_hz": spur * frequency / periods}
+
+
+# TRANSISTOR POINTS
+
+def point_figures(table, frequency, window=TRANSISTOR_WINDOW_S):
+    """THD at OUTF and VOUT, OUTF's harmonics and the least pair well margin, over the end of a thd_point table."""
+    cycles = window * frequency
+    if abs(cycles - round(cycles)) > 1e-6 or round(cycles) < 2:
+        raise RecordError(f"a window of {window:g} s holds {cycles:g} periods of {frequency:g} Hz, not two or more whole ones")
+    periods = round(cycles)
+    time, outf = measure.column(table, "time"), measure.column(table, "outf")
+    harmonics = spectrum(time, outf, frequency, periods)["harmonics"]
+    return {"thd_dbc": measure.thd_dbc(time, outf, frequency, periods),
+            "vout_thd_dbc": measure.thd_dbc(time, measure.column(table, "vout"), frequency, periods),
+            "harmonics": harmonics, "well_margin_mv": measure.well_margin(table) * 1e3, "periods": periods}
+
+
+# AGREEMENT
+
+def marks(values, checks, limit):
+    """Mark of every point of one sweep from the model-minus-transistor differences at its checked points.
+
+    A checked point agrees within limit or differs. A point between two neighbouring checks that both agree is
+    bracketed, and every other point is unchecked. A check that gave no figure (None) counts as none.
+    """
+    values = list(values)
+    if not limit > 0:
+        raise RecordError(f"agreement limit {limit} is not positive")
+    if len(set(values)) != len(values):
+        raise RecordError("a sweep value is repeated")
+    if set(checks) - set(values):
+        raise RecordError(f"checks at {sorted(set(checks) - set(values))} lie off the sweep")
+    judged = {}
+    for value, difference in checks.items():
+        if difference is None:
+            continue
+        if not math.isfinite(difference):
+            raise RecordError(f"difference {difference} at {value} is not finite")
+        judged[value] = abs(difference) <= limit
+    found = {}
+    for value in values:
+        if value in judged:
+            found[value] = "agrees" if judged[value] else "differs"
+            continue
+        below = [check for check in judged if check < value]
+        above = [check for check in judged if check > value]
+        both = below and above and judged[max(below)] and judged[min(above)]
+        found[value] = "bracketed" if both else "unchecked"
+    return found
+
+
+def spans(values, chosen):
+    """The chosen values of a sweep as (first, last) runs of neighbours in sweep order."""
+    runs, current = [], None
+    for value in sorted(values):
+        if value in chosen:
+            current = (value, value) if current is None else (current[0], value)
+        elif current is not None:
+            runs.append(current)
+            current = None
+    return runs + ([current] if current is not None else [])
+
+
+def spans_text(values, chosen, form, unit):
+    runs = spans(values, chosen)
+    if not runs:
+        return "none"
+    return ", ".join(form.format(first) if first == last else f"{form.format(first)} to {form.format(last)}"
+                     for first, last in runs) + f" {unit}"
+
+
+def marked(value, mark, digits=1):
+    """A model figure with its mark; a bracketed figure stands bare."""
+    return cell(value, digits) + ("" if mark in (None, "bracketed") or value is None else f" ({mark})")
 
 
 def worst(rows, key):
@@ -261,22 +339,40 @@ class Log:
 
 # SIGNOFF RUNS
 
-def bench_folder(bench, corner):
-    base = RUNS / corner if bench == "model" else RUNS / bench / corner
-    return base, base / "spec" / bench / corner
+def point_name(point):
+    vpp, frequency = point
+    return f"{vpp * 1e3:.0f}mvpp_{frequency:g}hz"
 
 
-def run_bench(bench, corner, reuse, product):
+def run_base(bench, corner, point=None):
+    if bench == "model":
+        return RUNS / corner
+    return RUNS / bench / corner / point_name(point) if point else RUNS / bench / corner
+
+
+def found_folder(base, bench, corner):
+    """The one folder that signoff made for a bench at a corner, whose name grows with each --at setting."""
+    found = [path for path in (base / "spec" / bench).glob(f"{corner}*") if path.is_dir()]
+    if len(found) > 1:
+        raise RecordError(f"{relative(base)} holds {len(found)} runs of {bench} at {corner}")
+    return found[0] if found else None
+
+
+def run_bench(bench, corner, reuse, point=None):
     """Folder of one `signoff sim` run of a bench, made anew unless reuse is asked and its product is there."""
-    base, folder = bench_folder(bench, corner)
-    if reuse and (folder / product).is_file():
+    config, product = BENCHES[bench]
+    base = run_base(bench, corner, point)
+    folder = found_folder(base, bench, corner)
+    if reuse and folder is not None and (folder / product).is_file():
         return {"folder": folder, "reused": True, "made": (folder / product).stat().st_mtime}
-    (folder / product).unlink(missing_ok=True)
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "--out", relative(base)]
+    command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0", "-j", "1", "--out", relative(base)]
+    if point:
+        command += ["--at", f"vpp={point[0]:g}", "--at", f"ftone={point[1]:g}"]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     base.parent.mkdir(parents=True, exist_ok=True)
     Path(f"{base}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or not (folder / product).is_file():
+    folder = found_folder(base, bench, corner)
+    if done.returncode != 0 or folder is None or not (folder / product).is_file():
         raise RecordError(f"{' '.join(command)} failed with exit code {done.returncode}: {last_line(done.stdout + done.stderr)}")
     return {"folder": folder, "reused": False, "made": (folder / product).stat().st_mtime}
 
@@ -334,57 +430,93 @@ def load_model(corner, run):
                     "bench_transistor_hz": figure(bench, "transistor_corner_hz", folder / "command.log")}
 
 
+def load_point(run, point):
+    """Figures of one thd_point run, after checking that it ran the asked tone."""
+    folder = run["folder"]
+    printed = read_figures(folder / "run.log")
+    for name, asked in zip(("tone_vpp", "tone_hz"), point):
+        ran = figure(printed, name, folder / "run.log")
+        if not math.isclose(ran, asked, rel_tol=1e-6):
+            raise RecordError(f"{relative(folder)} ran {name} = {ran:g}, not {asked:g}")
+    return run | point_figures(measure.read_table(folder / "thd_point.dat"), point[1])
+
+
+def load_codes(run):
+    """{code: transistor corner in Hz} of one trim_codes run."""
+    printed = read_figures(run["folder"] / "command.log")
+    return {code: figure(printed, f"code{code}_corner_hz", run["folder"] / "command.log") for code in TRANSISTOR_CODES}
+
+
 def parallel(jobs):
     """Results of (action, arguments) pairs, JOBS at a time, in order."""
     with ThreadPoolExecutor(JOBS) as pool:
         return list(pool.map(lambda job: job[0](*job[1:]), jobs))
 
 
+def run_label(bench, corner, point):
+    return f"{bench} at {corner}" + (f", {point[0] * 1e3:.0f} mVpp, {point[1]:g} Hz" if point else "")
+
+
 def stage_runs(log, wanted, reuse):
-    """Run (or reuse) the signoff benches; {(bench, corner): run or None}."""
-    products = {"model": "model_params.spice", "dac": "dac.dat", "thd": "thd.dat"}
-    results = parallel([(log.attempt, f"{bench} bench at {corner}", run_bench, bench, corner, reuse, products[bench])
-                        for bench, corner in wanted])
+    """Run (or reuse) the signoff benches; {(bench, corner, point): run or None}."""
+    results = parallel([(log.attempt, run_label(*item), run_bench, item[0], item[1], reuse, item[2]) for item in wanted])
     return dict(zip(wanted, results))
 
 
 def load_models(log, runs):
     models = {}
-    for (bench, corner), run in runs.items():
+    for (bench, corner, _), run in runs.items():
         if bench == "model" and run is not None:
             models[corner] = log.attempt(f"model parameters at {corner}", load_model, corner, run)
     return models
 
 
-def transistor_thd(runs):
-    run = runs[("thd", "typical")]
-    if run is None:
-        raise RecordError("the thd bench at typical gave no run")
-    folder = run["folder"]
-    data = measure.read_table(folder / "thd.dat")
-    figures = read_figures(folder / "post.log")
-    return {"folder": folder, "reused": run["reused"], "time": measure.column(data, "time"),
-            "vout": measure.column(data, "vout"), "thd_dbc": figure(figures, "thd_dbc", folder / "post.log")}
+def load_points(log, runs):
+    """{(corner, vpp, frequency): figures or None} of every thd_point run asked."""
+    points = {}
+    for (bench, corner, point), run in runs.items():
+        if bench == "thd_point":
+            label = f"transistor figures at {corner}, {point[0] * 1e3:.0f} mVpp, {point[1]:g} Hz"
+            points[(corner, *point)] = None if run is None else log.attempt(label, load_point, run, point)
+    return points
 
 
 # RECORD TEXT
 
 def heading(title, record, arguments):
-    stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    described = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
+    stamp = datetime.datetime.now(datetime.timezone.utc)
     command = f"python3 benches/model_records.py {record}" + (" --reuse" if arguments.reuse else "")
-    return [f"# {title}", "", f"Written by `{command}` on {stamp} at commit {described.stdout.strip() or 'unknown'}.", ""]
+    if Path(arguments.out) != DEFAULT_OUTPUT:
+        command += f" --out {arguments.out}"
+    if arguments.jobs != 2:
+        command += f" --jobs {arguments.jobs}"
+    minutes = (stamp - STARTED).total_seconds() / 60
+    return [f"# {title}", "",
+            f"Written by `{command}` (`make model-{record}`) on {stamp:%Y-%m-%d %H:%M} UTC at {source_state()}. It "
+            f"took {minutes:.1f} min with {JOBS} runs at a time, one core each.", ""]
+
+
+def source_state():
+    """The commit, and the files in which the working tree differed from it."""
+    described = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=all"], cwd=ROOT, capture_output=True, text=True)
+    commit = described.stdout.strip() or "an unknown commit"
+    changed = [line[3:] for line in status.stdout.splitlines() if line[3:] and not line[3:].startswith("doc/records/")]
+    if described.returncode or status.returncode:
+        return f"commit {commit}, with the state of its working tree unknown"
+    return f"commit {commit}" + (f", whose working tree differed in {', '.join(f'`{name}`' for name in changed)}" if changed else
+                                 ", with a clean working tree")
 
 
 def run_rows(runs):
     rows = []
-    for (bench, corner), run in runs.items():
+    for (bench, corner, point), run in runs.items():
         if run is None:
-            rows.append((f"{bench} at {corner}", "failed", "see the failures below"))
+            rows.append((run_label(bench, corner, point), "failed", "see the failures below"))
             continue
         made = datetime.datetime.fromtimestamp(run["made"], datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
         how = f"reused, made {made}" if run["reused"] else f"run for this record, {made}"
-        rows.append((f"{bench} at {corner}", f"`{relative(run['folder'])}`", how))
+        rows.append((run_label(bench, corner, point), f"`{relative(run['folder'])}`", how))
     return table(["bench", "run folder", "source"], rows)
 
 
@@ -404,14 +536,27 @@ def finish(log, path, lines, columns, rows):
     return 1 if log.failures else 0
 
 
+def difference(model, transistor):
+    return None if model is None or transistor is None else model - transistor
+
+
+MARK_TEXT = ("A model figure marked *agrees* lies at a transistor point within {limit}, and one marked *differs* at a "
+             "transistor point further off. A figure without a mark lies between two neighbouring transistor points "
+             "that both agree. One marked *unchecked* has no such pair about it: it lies beyond the last transistor "
+             "point, or between a point that agrees and one that differs, so it must not be quoted without the "
+             "transistors.")
+
+
 # THD RECORD
 
 def record_thd(arguments):
     log = Log()
-    wanted = [("model", corner) for corner in CORNERS] + [("thd", "typical")]
+    wanted = [("model", corner, None) for corner in CORNERS]
+    wanted += [("thd_point", corner, point) for corner in CORNERS for point in TRANSISTOR_POINTS]
     runs = stage_runs(log, wanted, arguments.reuse)
     models = load_models(log, runs)
-    folder = ROOT / "build/records/model_thd"
+    transistors = load_points(log, runs)
+    folder = OUTPUT / "model_thd"
 
     points = [(corner, "amplitude", vpp, TONE_HZ) for corner in CORNERS for vpp in AMPLITUDES_VPP]
     points += [(corner, "frequency", TONE_VPP, frequency) for corner in CORNERS for frequency in FREQUENCIES_HZ]
@@ -429,9 +574,22 @@ def record_thd(arguments):
         return log.attempt(label, one)
 
     values = parallel([(measure_point, *point) for point in points])
-    rows = [{"corner": corner, "sweep": sweep, "amplitude_vpp": vpp, "frequency_hz": frequency, "thd_dbc": value}
-            for (corner, sweep, vpp, frequency), value in zip(points, values)]
-    transistor = log.attempt("transistor THD at typical", transistor_thd, runs)
+    rows = []
+    for (corner, sweep, vpp, frequency), value in zip(points, values):
+        found = transistors.get((corner, vpp, frequency))
+        theirs = found["thd_dbc"] if found else None
+        rows.append({"corner": corner, "sweep": sweep, "amplitude_vpp": vpp, "frequency_hz": frequency, "thd_dbc": value,
+                     "transistor_thd_dbc": theirs, "difference_db": difference(value, theirs)})
+
+    # MARKS
+    axes = {"amplitude": "amplitude_vpp", "frequency": "frequency_hz"}
+    for corner in CORNERS:
+        for sweep, key in axes.items():
+            chosen = [row for row in rows if row["corner"] == corner and row["sweep"] == sweep]
+            checks = {row[key]: row["difference_db"] for row in chosen if (corner, row["amplitude_vpp"], row["frequency_hz"]) in transistors}
+            found = marks([row[key] for row in chosen], checks, AGREEMENT_DB)
+            for row in chosen:
+                row["check"] = found[row[key]]
 
     lines = heading("THD of the behavioural model", "thd", arguments)
     lines += ["We drive the behavioural filter (model/palwell_filter.spice, three palwell_gm Verilog-A transconductors "
@@ -440,63 +598,97 @@ def record_thd(arguments):
               f"Each transient runs at a fixed step of 1/{POINTS_PER_PERIOD} of a period. The first {SETTLE_PERIODS} "
               f"periods are left to settle and the next {THD_PERIODS} are measured with measure.thd_dbc, so the "
               "record length follows the tone, not a fixed time.", "",
-              "## Runs", "", *run_rows(runs), "",
-              f"Model transients are in `{relative(folder)}`.", ""]
+              "The transistor filter is run at the easy point and at both extremes of the sweeps "
+              f"({', '.join(f'{vpp * 1e3:.0f} mVpp at {frequency:g} Hz' for vpp, frequency in TRANSISTOR_POINTS)}) at "
+              "every corner, code 16, by the thd_point bench of benches/model_records.toml (palwell_gm extracted, the "
+              "other blocks schematic). Its THD is taken at OUTF, as the model's, over the last "
+              f"{TRANSISTOR_WINDOW_S * 1e3:g} ms of a 5 ms transient at a 1 us step.", "",
+              "## Runs", "", *run_rows(runs), "", f"Model transients are in `{relative(folder)}`.", ""]
 
     def sweep_table(sweep, key, label, digits):
-        keys = sorted({row[key] for row in rows if row["sweep"] == sweep})
         body = []
-        for value in keys:
-            found = {row["corner"]: row["thd_dbc"] for row in rows if row["sweep"] == sweep and row[key] == value}
-            body.append((f"{value:{digits}}", *(cell(found.get(corner)) for corner in CORNERS)))
+        for value in sorted({row[key] for row in rows if row["sweep"] == sweep}):
+            found = {row["corner"]: row for row in rows if row["sweep"] == sweep and row[key] == value}
+            body.append((f"{value:{digits}}", *(marked(found[corner]["thd_dbc"], found[corner]["check"]) for corner in CORNERS)))
         return table([label, *(f"{corner} (dBc)" for corner in CORNERS)], body)
 
-    lines += ["## THD against amplitude", "", f"The tone is at {TONE_HZ:g} Hz.", "",
+    lines += ["## THD against amplitude", "", f"The tone is at {TONE_HZ:g} Hz. "
+              + MARK_TEXT.format(limit=f"{AGREEMENT_DB:g} dB"), "",
               *sweep_table("amplitude", "amplitude_vpp", "amplitude (Vpp)", ".1f"), "",
               "## THD against frequency", "", f"The tone is {TONE_VPP * 1e3:.0f} mVpp.", "",
               *sweep_table("frequency", "frequency_hz", "frequency (Hz)", ".0f"), ""]
 
     summary = []
     for corner in CORNERS:
-        for sweep in ("amplitude", "frequency"):
+        for sweep in axes:
             chosen = [row for row in rows if row["corner"] == corner and row["sweep"] == sweep]
             top = log.attempt(f"worst THD at {corner}, {sweep} sweep", worst, chosen, "thd_dbc")
             if top:
-                summary.append((corner, sweep, f"{top['amplitude_vpp']:.1f}", f"{top['frequency_hz']:.0f}", cell(top["thd_dbc"])))
-    lines += ["## Worst points", "", *table(["corner", "sweep", "Vpp", "Hz", "THD (dBc)"], summary), ""]
+                summary.append((corner, sweep, f"{top['amplitude_vpp']:.1f}", f"{top['frequency_hz']:.0f}",
+                                marked(top["thd_dbc"], top["check"])))
+    lines += ["## Worst points of the model", "", *table(["corner", "sweep", "Vpp", "Hz", "THD (dBc)"], summary), ""]
 
-    model_point = next((row["thd_dbc"] for row in rows if row["corner"] == "typical" and row["sweep"] == "amplitude"
-                        and row["amplitude_vpp"] == TONE_VPP and row["frequency_hz"] == TONE_HZ), None)
-    bench = transistor["thd_dbc"] if transistor else None
-    difference = model_point - bench if model_point is not None and bench is not None else None
+    compared = []
+    for vpp, frequency in TRANSISTOR_POINTS:
+        for corner in CORNERS:
+            row = next(row for row in rows if row["corner"] == corner and row["amplitude_vpp"] == vpp and row["frequency_hz"] == frequency)
+            found = transistors.get((corner, vpp, frequency))
+            compared.append((f"{vpp * 1e3:.0f} mVpp, {frequency:g} Hz", corner, cell(row["thd_dbc"]), cell(row["transistor_thd_dbc"]),
+                             cell(found["vout_thd_dbc"] if found else None), cell(row["difference_db"]), row["check"],
+                             cell(found["well_margin_mv"] if found else None, 0)))
     lines += ["## Model against transistors", "",
-              f"The transistor figure is the thd bench at the typical corner, {TONE_VPP * 1e3:.0f} mVpp and "
-              f"{TONE_HZ:g} Hz (harmonics 2 to 9 over its last {BENCH_THD_PERIODS} periods). It is taken at VOUT, after "
-              "the output follower, while the model's output is OUTF, so the follower's own distortion is in the "
-              "transistor figure only.", "",
-              *table(["point", "model at OUTF (dBc)", "transistors at VOUT (dBc)", "model - transistors (dB)"],
-                     [(f"typical, {TONE_VPP * 1e3:.0f} mVpp, {TONE_HZ:g} Hz", cell(model_point), cell(bench),
-                       cell(difference))]), ""]
-    if transistor:
-        lines += [f"Transistor run: `{relative(transistor['folder'])}`.", ""]
-    return finish(log, RECORDS / "model_thd", lines, ["corner", "sweep", "amplitude_vpp", "frequency_hz", "thd_dbc"], rows)
+              "The transistor THD is given at OUTF, the node that the model's figure is taken at, and at VOUT, after "
+              "the output follower. The well margin is the least reverse bias of any pair source against its well "
+              "over the measured window.", "",
+              *table(["point", "corner", "model (dBc)", "transistors at OUTF (dBc)", "transistors at VOUT (dBc)",
+                      "model - transistors (dB)", "mark", "well margin (mV)"], compared), ""]
+
+    worst_rows = []
+    for vpp, frequency in TRANSISTOR_POINTS:
+        chosen = [row for row in rows if row["sweep"] == ("frequency" if frequency != TONE_HZ else "amplitude")
+                  and row["amplitude_vpp"] == vpp and row["frequency_hz"] == frequency]
+        theirs = log.attempt(f"worst transistor corner at {vpp * 1e3:.0f} mVpp, {frequency:g} Hz", worst, chosen, "transistor_thd_dbc")
+        mine = log.attempt(f"worst model corner at {vpp * 1e3:.0f} mVpp, {frequency:g} Hz", worst, chosen, "thd_dbc")
+        worst_rows.append((f"{vpp * 1e3:.0f} mVpp, {frequency:g} Hz",
+                           f"{theirs['corner']}, {theirs['transistor_thd_dbc']:.1f} dBc" if theirs else "failed",
+                           f"{mine['corner']}, {mine['thd_dbc']:.1f} dBc" if mine else "failed"))
+    lines += ["## Worst corner at each transistor point", "",
+              *table(["point", "worst on transistors", "worst on the model"], worst_rows), ""]
+
+    regions = []
+    for corner in CORNERS:
+        for sweep, key in axes.items():
+            chosen = [row for row in rows if row["corner"] == corner and row["sweep"] == sweep]
+            values = [row[key] for row in chosen]
+            form, unit = ("{:.1f}", "Vpp") if sweep == "amplitude" else ("{:.0f}", "Hz")
+            regions.append((corner, sweep, *(spans_text(values, {row[key] for row in chosen if row["check"] in wanted_marks}, form, unit)
+                                             for wanted_marks in (("agrees", "bracketed"), ("differs",), ("unchecked",)))))
+    lines += ["## Regions", "",
+              f"Along each sweep the model stands within {AGREEMENT_DB:g} dB of the transistors only where it agrees or is "
+              "bracketed.", "",
+              *table(["corner", "sweep", "agrees or bracketed", "differs", "unchecked"], regions), ""]
+    columns = ["corner", "sweep", "amplitude_vpp", "frequency_hz", "thd_dbc", "transistor_thd_dbc", "difference_db", "check"]
+    return finish(log, RECORDS / "model_thd", lines, columns, rows)
 
 
 # TRIM RECORD
 
 def record_trim(arguments):
     log = Log()
-    wanted = [(bench, corner) for bench in ("model", "dac") for corner in CORNERS]
+    wanted = [(bench, corner, None) for bench in ("model", "dac", "trim_codes") for corner in CORNERS]
     runs = stage_runs(log, wanted, arguments.reuse)
     models = load_models(log, runs)
-    folder = ROOT / "build/records/model_trim"
+    folder = OUTPUT / "model_trim"
 
-    ratios = {}
+    ratios, codes = {}, {}
     for corner in CORNERS:
-        run = runs[("dac", corner)]
+        run = runs[("dac", corner, None)]
         if run is not None:
             ratios[corner] = log.attempt(f"tail ratios at {corner}", lambda path: tail_ratios(measure.read_table(path)),
                                          run["folder"] / "dac.dat")
+        run = runs[("trim_codes", corner, None)]
+        if run is not None:
+            codes[corner] = log.attempt(f"transistor corners at {corner}", load_codes, run)
 
     def model_code(corner, code):
         label = f"model corner at {corner}, code {code}"
@@ -507,26 +699,24 @@ def record_trim(arguments):
         cards = {"t": scaled_card(model["cards"]["t"], tail), "q": scaled_card(model["cards"]["q"], quarter)}
         return log.attempt(label, ac_corner, folder / corner, f"code{code}", model, cards)
 
-    def transistors():
-        model = models.get("typical")
-        if model is None:
-            raise RecordError("no model run at typical, whose header and cells the transistor deck needs")
-        target = folder / "transistors"
-        target.mkdir(parents=True, exist_ok=True)
-        runs_asked = [(f"code{code}", model["vdd"], model["temp"], code) for code in TRANSISTOR_CODES]
-        return trim.simulate(target, "codes", runs_asked)
-
-    # trim.simulate takes its deck's header and cells, and ngspice its start-up file, from the environment
-    if models.get("typical") is not None:
-        os.environ["SIGNOFF_HEADER"] = str(models["typical"]["folder"] / "header.spice")
-        os.environ["SIGNOFF_NETLIST"] = str(models["typical"]["folder"] / "cells.spice")
-        os.environ["SPICE_USERINIT_DIR"] = str(RUNS / "typical" / "spice")
-
     points = [(corner, code) for corner in CORNERS for code in CODES]
-    jobs = [(log.attempt, "transistor corners at typical", transistors)] + [(model_code, *point) for point in points]
-    results = parallel(jobs)
-    transistor, values = results[0], results[1:]
-    rows = [{"corner": corner, "code": code, "corner_hz": value} for (corner, code), value in zip(points, values)]
+    values = parallel([(model_code, *point) for point in points])
+    rows = []
+    for (corner, code), value in zip(points, values):
+        theirs = (codes.get(corner) or {}).get(code)
+        if code == MID_CODE and models.get(corner):
+            theirs = models[corner]["bench_transistor_hz"]
+        rows.append({"corner": corner, "code": code, "corner_hz": value, "transistor_hz": theirs,
+                     "error_pct": error_pct(value, theirs)})
+
+    # MARKS
+    limit = log.attempt("agreement at code 16", fitted_agreement, [row["error_pct"] for row in rows if row["code"] == MID_CODE])
+    checked = (MID_CODE, *TRANSISTOR_CODES)
+    for corner in CORNERS:
+        chosen = [row for row in rows if row["corner"] == corner]
+        found = marks(CODES, {row["code"]: row["error_pct"] for row in chosen if row["code"] in checked}, limit) if limit else {}
+        for row in chosen:
+            row["check"] = found.get(row["code"], "unchecked")
 
     lines = heading("Trim table of the behavioural model", "trim", arguments)
     lines += ["We take the -3 dB corner of the behavioural filter (gain from VIN to OUTF, AC from 100 Hz to 50 kHz at "
@@ -536,14 +726,19 @@ def record_trim(arguments):
               "at code 16, from the dac bench at the same corner.",
               "- i1 to i5 and fmirror of palwell_gm_q are multiplied by the VBQ tail ratio in the same way.",
               "- The width w, the offsets, go, every capacitance and c1 and c2 are held at their code 16 values.", "",
-              "These are assumptions of this record, not of the model bench. The transistor points below test them.", "",
+              "These are assumptions of this record, not of the model bench. The transistor points below test them "
+              f"at codes {', '.join(str(code) for code in sorted(checked))} at every corner.", "",
               "## Runs", "", *run_rows(runs), "", f"Model decks are in `{relative(folder)}`.", ""]
 
+    agreement = f"{limit:.2f} %" if limit else "the model's agreement at code 16"
     body = []
     for code in CODES:
-        found = {row["corner"]: row["corner_hz"] for row in rows if row["code"] == code}
-        body.append((code, *(cell(found.get(corner), 0) for corner in CORNERS)))
-    lines += ["## Corner frequency against code", "", *table(["code", *(f"{corner} (Hz)" for corner in CORNERS)], body), ""]
+        found = {row["corner"]: row for row in rows if row["code"] == code}
+        body.append((code, *(marked(found[corner]["corner_hz"], found[corner]["check"], 0) for corner in CORNERS)))
+    lines += ["## Corner frequency against code", "",
+              f"{MARK_TEXT.format(limit=agreement)} The limit is the largest difference between model and transistors "
+              "at code 16 over the corners, the agreement that the model bench states where the model was fitted.", "",
+              *table(["code", *(f"{corner} (Hz)" for corner in CORNERS)], body), ""]
 
     summary = []
     for corner in CORNERS:
@@ -553,30 +748,50 @@ def record_trim(arguments):
             continue
         hertz = {row["code"]: row["corner_hz"] for row in chosen}
         code = measure.nearest_code(list(hertz), list(hertz.values()), TARGET_HZ)
-        summary.append((corner, code, cell(hertz[code], 0), f"{min(hertz.values()):.0f} to {max(hertz.values()):.0f}"))
+        mark = next(row["check"] for row in chosen if row["code"] == code)
+        summary.append((corner, code, marked(hertz[code], mark, 0), f"{min(hertz.values()):.0f} to {max(hertz.values()):.0f}"))
     lines += ["## Code nearest 5 kHz", "", *table(["corner", "code", "corner (Hz)", "range over codes (Hz)"], summary), ""]
 
     compared = []
     for corner in CORNERS:
-        model = models.get(corner)
-        mine = next((row["corner_hz"] for row in rows if row["corner"] == corner and row["code"] == MID_CODE), None)
-        if model:
-            compared.append((corner, MID_CODE, cell(mine, 0), cell(model["bench_transistor_hz"], 0),
-                             cell(error_pct(mine, model["bench_transistor_hz"]), 2), f"`{relative(model['folder'])}`"))
-    for code in TRANSISTOR_CODES:
-        mine = next((row["corner_hz"] for row in rows if row["corner"] == "typical" and row["code"] == code), None)
-        theirs = transistor.get(f"code{code}") if transistor else None
-        compared.append(("typical", code, cell(mine, 0), cell(theirs, 0), cell(error_pct(mine, theirs), 2),
-                         f"`{relative(folder / 'transistors')}`"))
+        for code in sorted(checked):
+            row = next(row for row in rows if row["corner"] == corner and row["code"] == code)
+            run = runs[("model", corner, None)] if code == MID_CODE else runs[("trim_codes", corner, None)]
+            compared.append((corner, code, cell(row["corner_hz"], 0), cell(row["transistor_hz"], 0),
+                             cell(row["error_pct"], 2), row["check"], f"`{relative(run['folder'])}`" if run else "failed"))
     printed = ", ".join(f"{model['bench_model_hz']:.1f} Hz at {corner}" for corner, model in models.items() if model)
     lines += ["## Model against transistors", "",
               "The transistor corners are the gain from VIN to VOUT, after the output follower, through benches/host.sp "
-              "with the header and cells of the typical model run. The model's gain is taken to OUTF. At code 16 the "
-              "transistor figure is the one printed by the model bench, and at the other codes it comes from "
-              "trim.simulate. The model's corner at code 16 is recomputed here and can be checked against the "
-              f"model bench's own figure ({printed}).", "",
-              *table(["corner", "code", "model (Hz)", "transistors (Hz)", "model error (%)", "transistor run"], compared), ""]
-    return finish(log, RECORDS / "model_trim_table", lines, ["corner", "code", "corner_hz"], rows)
+              "at the corner's supply and temperature. At code 16 the transistor figure is the one printed by the "
+              "model bench, and at the other codes it comes from the trim_codes bench of benches/model_records.toml. "
+              "Both are palwell_gm extracted and the other blocks schematic. The model's gain is taken to OUTF. The "
+              "model's corner at code 16 is recomputed here and can be checked against the model bench's own figure "
+              f"({printed}).", "",
+              *table(["corner", "code", "model (Hz)", "transistors (Hz)", "model error (%)", "mark", "transistor run"], compared), ""]
+
+    errors = [row for row in rows if row["code"] in checked and row["error_pct"] is not None]
+    if errors:
+        largest = max(errors, key=lambda row: abs(row["error_pct"]))
+        lines += [f"The largest error is {largest['error_pct']:.2f} % at {largest['corner']}, code {largest['code']}.", ""]
+
+    regions = []
+    for corner in CORNERS:
+        chosen = {row["code"]: row["check"] for row in rows if row["corner"] == corner}
+        regions.append((corner, *(spans_text(CODES, {code for code, mark in chosen.items() if mark in wanted_marks}, "{}", "")
+                                  for wanted_marks in (("agrees", "bracketed"), ("differs",), ("unchecked",)))))
+    lines += ["## Regions", "", *table(["corner", "codes that agree or are bracketed", "differ", "unchecked"], regions), ""]
+    columns = ["corner", "code", "corner_hz", "transistor_hz", "error_pct", "check"]
+    return finish(log, RECORDS / "model_trim_table", lines, columns, rows)
+
+
+def fitted_agreement(errors):
+    """The model's agreement where it was fitted: the largest error at code 16 over the corners, as a size."""
+    judged = [abs(error) for error in errors if error is not None]
+    if not judged:
+        raise RecordError("no corner gave both a model and a transistor corner at code 16")
+    if not all(math.isfinite(error) for error in judged):
+        raise RecordError(f"an error at code 16 is not finite: {judged}")
+    return max(judged)
 
 
 def error_pct(model, transistor):
@@ -587,32 +802,41 @@ def error_pct(model, transistor):
 
 def record_spectrum(arguments):
     log = Log()
-    wanted = [("model", "typical"), ("thd", "typical")]
+    wanted = [("model", corner, None) for corner in CORNERS]
+    wanted += [("thd_point", corner, (TONE_VPP, TONE_HZ)) for corner in CORNERS]
     runs = stage_runs(log, wanted, arguments.reuse)
     models = load_models(log, runs)
-    folder = ROOT / "build/records/model_spectrum"
+    transistors = load_points(log, runs)
+    folder = OUTPUT / "model_spectrum"
 
-    def model_spectrum():
-        if models.get("typical") is None:
-            raise RecordError("no model parameters at typical")
-        time, outf = tone_run(folder, "tone", models["typical"], TONE_VPP, TONE_HZ, SPECTRUM_PERIODS)
+    def model_spectrum(corner):
+        if models.get(corner) is None:
+            raise RecordError(f"no model parameters at {corner}")
+        time, outf = tone_run(folder, f"tone_{corner}", models[corner], TONE_VPP, TONE_HZ, SPECTRUM_PERIODS)
         return spectrum(time, outf, TONE_HZ, SPECTRUM_PERIODS)
 
-    def bench_harmonics():
-        found = transistor_thd(runs)
-        return found | {"levels": {k: harmonic_dbc(found["time"], found["vout"], TONE_HZ, BENCH_THD_PERIODS, k) for k in (2, 3)}}
+    found = dict(zip(CORNERS, parallel([(log.attempt, f"model spectrum at {corner}", model_spectrum, corner) for corner in CORNERS])))
 
-    found, bench = parallel([(log.attempt, "model spectrum at typical", model_spectrum),
-                             (log.attempt, "transistor harmonics at typical", bench_harmonics)])
-
-    rows = [{"harmonic": k, "frequency_hz": k * TONE_HZ, "level_dbc": found["harmonics"][k] if found else None}
-            for k in SPECTRUM_HARMONICS]
-    rows.append({"harmonic": "floor", "frequency_hz": None, "level_dbc": found["floor_dbc"] if found else None})
-    rows.append({"harmonic": "spur", "frequency_hz": found["spur_hz"] if found else None,
-                 "level_dbc": found["spur_dbc"] if found else None})
+    rows = []
+    for corner in CORNERS:
+        mine, theirs = found[corner], transistors.get((corner, TONE_VPP, TONE_HZ))
+        chosen = []
+        for k in SPECTRUM_HARMONICS:
+            level = mine["harmonics"][k] if mine else None
+            other = theirs["harmonics"][k] if theirs else None
+            chosen.append({"corner": corner, "harmonic": k, "frequency_hz": k * TONE_HZ, "level_dbc": level,
+                           "transistor_dbc": other, "difference_db": difference(level, other)})
+        found_marks = marks(SPECTRUM_HARMONICS, {row["harmonic"]: row["difference_db"] for row in chosen}, AGREEMENT_DB)
+        for row in chosen:
+            row["check"] = found_marks[row["harmonic"]]
+        chosen.append({"corner": corner, "harmonic": "floor", "frequency_hz": None,
+                       "level_dbc": mine["floor_dbc"] if mine else None, "check": "model only"})
+        chosen.append({"corner": corner, "harmonic": "spur", "frequency_hz": mine["spur_hz"] if mine else None,
+                       "level_dbc": mine["spur_dbc"] if mine else None, "check": "model only"})
+        rows += chosen
 
     lines = heading("Output spectrum of the behavioural model", "spectrum", arguments)
-    lines += [f"We drive the behavioural filter at the typical corner with {TONE_VPP * 1e3:.0f} mVpp at {TONE_HZ:g} Hz "
+    lines += [f"We drive the behavioural filter at each corner with {TONE_VPP * 1e3:.0f} mVpp at {TONE_HZ:g} Hz "
               "through the 10 kOhm source, at a 0.9 V common mode, and take the spectrum of OUTF. The transient "
               f"runs at a fixed step of 1/{POINTS_PER_PERIOD} of a period. It settles for {SETTLE_PERIODS} periods, "
               f"and the next {SPECTRUM_PERIODS} are resampled on an even grid and transformed without a window, so "
@@ -621,36 +845,63 @@ def record_spectrum(arguments):
               f"{max(SPECTRUM_HARMONICS)}, and the spur is the largest of them. Both are levels of one bin of "
               f"{TONE_HZ / SPECTRUM_PERIODS:g} Hz, so they fall with a longer record. They show the numerical floor of "
               "the model deck, not circuit noise, which the model does not hold.", "",
-              "## Runs", "", *run_rows(runs), "", f"The model transient is in `{relative(folder)}`.", "",
-              "## Spectrum", "",
-              *table(["harmonic", "frequency (Hz)", "level (dBc)"],
-                     [(row["harmonic"], "" if row["frequency_hz"] is None else f"{row['frequency_hz']:.0f}",
-                       cell(row["level_dbc"])) for row in rows]), ""]
+              "Every harmonic is compared with the transistor filter at the same tone, corner and code 16, from the "
+              "thd_point bench of benches/model_records.toml (palwell_gm extracted, the other blocks schematic). Its "
+              f"harmonics are taken at OUTF, as the model's, over the last {TRANSISTOR_WINDOW_S * 1e3:g} ms of a 5 ms "
+              f"transient at a 1 us step. A harmonic is marked *agrees* within {AGREEMENT_DB:g} dB of the transistors "
+              "and *differs* beyond. The transistor levels far below the fundamental come from a run at the "
+              "sign-off tolerances (reltol 1e-4) and were not checked at a finer step or tolerance.", "",
+              "## Runs", "", *run_rows(runs), "", f"The model transients are in `{relative(folder)}`.", ""]
+    for corner in CORNERS:
+        chosen = [row for row in rows if row["corner"] == corner]
+        lines += [f"## Spectrum at {corner}", "",
+                  *table(["harmonic", "frequency (Hz)", "model at OUTF (dBc)", "transistors at OUTF (dBc)",
+                          "model - transistors (dB)", "mark"],
+                         [(row["harmonic"], "" if row["frequency_hz"] is None else f"{row['frequency_hz']:.0f}",
+                           cell(row["level_dbc"]), "" if row["harmonic"] in ("floor", "spur") else cell(row["transistor_dbc"]),
+                           "" if row["harmonic"] in ("floor", "spur") else cell(row["difference_db"]), row["check"])
+                          for row in chosen]), ""]
+        theirs = transistors.get((corner, TONE_VPP, TONE_HZ))
+        if theirs:
+            lines += [f"Transistor THD at OUTF {theirs['thd_dbc']:.2f} dBc, at VOUT {theirs['vout_thd_dbc']:.2f} dBc.", ""]
+    columns = ["corner", "harmonic", "frequency_hz", "level_dbc", "transistor_dbc", "difference_db", "check"]
+    return finish(log, RECORDS / "model_spectrum", lines, columns, rows)
 
-    compared = []
-    for k in (2, 3):
-        mine = found["harmonics"][k] if found else None
-        theirs = bench["levels"][k] if bench else None
-        compared.append((k, cell(mine), cell(theirs), cell(None if mine is None or theirs is None else mine - theirs)))
-    lines += ["## Model against transistors", "",
-              f"The transistor levels come from thd.dat of the thd bench at the typical corner, over its last "
-              f"{BENCH_THD_PERIODS} periods, the window of the bench's own THD. They are taken at VOUT, after the "
-              "output follower, while the model's output is OUTF.", "",
-              *table(["harmonic", "model at OUTF (dBc)", "transistors at VOUT (dBc)", "model - transistors (dB)"], compared), ""]
-    if bench:
-        lines += [f"Transistor run: `{relative(bench['folder'])}` (bench THD {bench['thd_dbc']:.2f} dBc).", ""]
-    return finish(log, RECORDS / "model_spectrum", lines, ["harmonic", "frequency_hz", "level_dbc"], rows)
+
+# TRIM_CODES BENCH
+
+def bench_codes():
+    """Transistor corners at the end codes, at the supply and temperature of the run's corner."""
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    corners = trim.simulate(folder, "codes", [(f"code{code}", vdd, temp, code) for code in TRANSISTOR_CODES])
+    for code in TRANSISTOR_CODES:
+        print(f"code{code}_corner_hz = {corners[f'code{code}']:.1f}")
+    return 0
 
 
 RECORDS_OF = {"thd": record_thd, "trim": record_trim, "spectrum": record_spectrum}
 
 
 def main():
+    global OUTPUT, RUNS, JOBS
     parser = argparse.ArgumentParser()
-    parser.add_argument("record", choices=sorted(RECORDS_OF))
-    parser.add_argument("--reuse", action="store_true",
-                        help="keep model, dac and thd runs already in build/records/model")
+    parser.add_argument("record", choices=[*sorted(RECORDS_OF), "codes"],
+                        help="a record, or codes for the trim_codes bench of benches/model_records.toml")
+    parser.add_argument("--reuse", action="store_true", help="keep the signoff runs already in OUT/model")
+    parser.add_argument("--out", type=Path, default=DEFAULT_OUTPUT,
+                        help="folder of the signoff runs and model decks, relative to the project (default build/records)")
+    parser.add_argument("--jobs", type=int, default=2, help="runs at a time, one core each")
     arguments = parser.parse_args()
+    if arguments.record == "codes":
+        try:
+            return bench_codes()
+        except measure.MeasureError as error:
+            sys.exit(f"model_records.py: {error}")
+    if arguments.jobs < 1:
+        parser.error("--jobs must be 1 or more")
+    OUTPUT = ROOT / arguments.out
+    RUNS, JOBS = OUTPUT / "model", arguments.jobs
     RECORDS.mkdir(parents=True, exist_ok=True)
     return RECORDS_OF[arguments.record](arguments)
 

@@ -137,6 +137,10 @@ def plot_noise(folder):
 
 # FROM THE MODEL RECORDS
 
+TEXT_COLUMNS = ("corner", "sweep", "check")
+QUALIFIED = ("agrees", "bracketed")          # marks under which a model figure stands against the transistors
+
+
 def read_csv(path, columns):
     """Rows of a record table, numbers as floats; an empty cell (a failed point) stays None."""
     if not path.is_file():
@@ -150,7 +154,7 @@ def read_csv(path, columns):
         raise PlotError(f"{relative(path)}: no rows")
     for row in rows:
         for column in columns:
-            if column in ("corner", "sweep"):
+            if column in TEXT_COLUMNS:
                 continue
             try:
                 row[column] = float(row[column]) if row[column] not in ("", None) else None
@@ -159,39 +163,61 @@ def read_csv(path, columns):
     return rows
 
 
-def plot_series(rows, x_key, y_key, select, axis):
-    """One line a corner; returns how many points had no value."""
+def plot_series(rows, x_key, y_key, select, axis, transistor_key=None):
+    """One line a corner, open markers where the model is not qualified by the transistors; returns how many
+    points had no value."""
     missing = 0
     selected = [row for row in rows if select(row)]
     if any(row[x_key] is None for row in selected):
         raise PlotError(f"a row has no {x_key}")
+    if any(row.get("check") not in ("agrees", "differs", "bracketed", "unchecked") for row in selected):
+        raise PlotError("a row has no mark of its check against the transistors")
     for corner in dict.fromkeys(row["corner"] for row in selected):
         series = sorted((row for row in selected if row["corner"] == corner), key=lambda row: row[x_key])
         missing += sum(row[y_key] is None for row in series)
-        points = [(row[x_key], row[y_key]) for row in series if row[y_key] is not None]
-        if points:
-            axis.plot(*zip(*points), marker="o", markersize=3, label=corner)
+        points = [row for row in series if row[y_key] is not None]
+        if not points:
+            continue
+        line, = axis.plot([row[x_key] for row in points], [row[y_key] for row in points], label=corner)
+        for qualified in (True, False):
+            chosen = [row for row in points if (row["check"] in QUALIFIED) == qualified]
+            axis.plot([row[x_key] for row in chosen], [row[y_key] for row in chosen], linestyle="none", marker="o",
+                      markersize=3.5, color=line.get_color(), markerfacecolor=line.get_color() if qualified else "white")
+        if transistor_key:
+            checked = [row for row in series if row[transistor_key] is not None]
+            axis.plot([row[x_key] for row in checked], [row[transistor_key] for row in checked], linestyle="none",
+                      marker="x", markersize=6, color=line.get_color())
     if not axis.lines:
         raise PlotError(f"no {y_key} value to plot")
     return missing
 
 
+def legend(axis):
+    """Corners, then the meaning of the markers."""
+    handles, labels = axis.get_legend_handles_labels()
+    handles += [plt.Line2D([], [], color="grey", marker="o", linestyle="none", markersize=3.5),
+                plt.Line2D([], [], color="grey", marker="o", markerfacecolor="white", linestyle="none", markersize=3.5),
+                plt.Line2D([], [], color="grey", marker="x", linestyle="none", markersize=6)]
+    labels += ["model, qualified", "model, differs or unchecked", "transistors"]
+    axis.legend(handles, labels, fontsize=6)
+
+
 def plot_thd():
     path = RECORDS / "model_thd.csv"
-    rows = read_csv(path, ["corner", "sweep", "amplitude_vpp", "frequency_hz", "thd_dbc"])
+    rows = read_csv(path, ["corner", "sweep", "amplitude_vpp", "frequency_hz", "thd_dbc", "transistor_thd_dbc", "check"])
     sweeps = (("amplitude", "amplitude_vpp", "input amplitude (Vpp)", "thd_amplitude.png", "frequency_hz", "{:g} Hz"),
               ("frequency", "frequency_hz", "input frequency (Hz)", "thd_frequency.png", "amplitude_vpp", "{:g} Vpp"))
     for sweep, key, label, name, other, unit in sweeps:
         held = {row[other] for row in rows if row["sweep"] == sweep}
         at = f" at {unit.format(held.pop())}" if len(held) == 1 else ""
         figure, axis = new_axes()
-        missing = plot_series(rows, key, "thd_dbc", lambda row: row["sweep"] == sweep, axis)
+        missing = plot_series(rows, key, "thd_dbc", lambda row: row["sweep"] == sweep, axis, "transistor_thd_dbc")
         if sweep == "frequency":
             axis.set_xscale("log")
         axis.set_xlabel(label)
         axis.set_ylabel("THD (dBc)")
-        axis.set_title(f"THD against {sweep}{at}, behavioural model", fontsize=10)
-        axis.legend(fontsize=7)
+        axis.set_title(f"THD against {sweep}{at}, model and transistors", fontsize=10)
+        legend(axis)
         axis.grid(True, which="both", alpha=0.3)
         note = f", {missing} failed points not shown" if missing else ""
         save(figure, name, f"{relative(path)}{note}")
@@ -201,16 +227,17 @@ def plot_thd():
 
 def plot_trim_table():
     path = RECORDS / "model_trim_table.csv"
-    rows = read_csv(path, ["corner", "code", "corner_hz"])
+    rows = read_csv(path, ["corner", "code", "corner_hz", "transistor_hz", "check"])
     for row in rows:
-        row["corner_khz"] = None if row["corner_hz"] is None else row["corner_hz"] / 1e3
+        for key in ("corner_hz", "transistor_hz"):
+            row[key.replace("_hz", "_khz")] = None if row[key] is None else row[key] / 1e3
     figure, axis = new_axes()
-    missing = plot_series(rows, "code", "corner_khz", lambda row: True, axis)
+    missing = plot_series(rows, "code", "corner_khz", lambda row: True, axis, "transistor_khz")
     axis.axhline(TARGET_HZ / 1e3, color="grey", linestyle=":")
     axis.set_xlabel("trim code")
     axis.set_ylabel("-3 dB corner (kHz)")
-    axis.set_title("corner frequency against trim code, behavioural model", fontsize=10)
-    axis.legend(fontsize=7)
+    axis.set_title("corner frequency against trim code, model and transistors", fontsize=10)
+    legend(axis)
     axis.grid(True, alpha=0.3)
     note = f", {missing} failed points not shown" if missing else ""
     save(figure, "trim_table.png", f"{relative(path)}{note}")

@@ -159,14 +159,165 @@ def test_spectrum_rejects_a_short_record_and_broken_inputs():
         model_records.spectrum(time, np.full(len(time), 0.9), frequency, 10)
 
 
-def test_harmonic_dbc_known_levels_and_no_fundamental():
-    time, signal = record(1e3, 3, {1: 0.15, 2: 0.015, 3: 0.0015})
-    assert model_records.harmonic_dbc(time, signal, 1e3, 2, 2) == pytest.approx(-20, abs=0.05)
-    assert model_records.harmonic_dbc(time, signal, 1e3, 2, 3) == pytest.approx(-40, abs=0.05)
+# TRANSISTOR POINTS
+
+def point_table(frequency, outf_tones, vout_tones, early_tones=None, seconds=3e-3):
+    """A thd_point table at a 1 us step: OUTF and VOUT with the given harmonics, five wells and two pair sources."""
+    time = np.arange(round(seconds * 1e6) + 1) * 1e-6
+    outf = 0.9 + sum(amplitude * np.sin(2 * np.pi * k * frequency * time) for k, amplitude in outf_tones.items())
+    if early_tones:
+        early = sum(amplitude * np.sin(2 * np.pi * k * frequency * time) for k, amplitude in early_tones.items())
+        outf = np.where(time < seconds - 2e-3, outf + early, outf)
+    vout = 1.6 + sum(amplitude * np.sin(2 * np.pi * k * frequency * time) for k, amplitude in vout_tones.items())
+    table = {"time": time, "v(vout)": vout, "v(xdut.outf)": outf}
+    table |= {f"v(xdut.{tap})": np.full(len(time), 2.5) for tap in measure.TAPS}
+    table["v(xdut.xgm1.s0)"] = 2.0 + 0.1 * np.sin(2 * np.pi * frequency * time)
+    table["v(xdut.xgm2.sm1)"] = np.full(len(time), 2.2)
+    return table
+
+
+def test_point_figures_take_outf_and_vout_apart_over_the_last_two_ms():
+    table = point_table(1e3, {1: 0.15, 2: 0.0015}, {1: 0.15, 3: 0.015}, early_tones={3: 0.05})
+    found = model_records.point_figures(table, 1e3)
+    assert found["periods"] == 2
+    assert found["thd_dbc"] == pytest.approx(-40, abs=0.05)
+    assert found["vout_thd_dbc"] == pytest.approx(-20, abs=0.05)
+    assert found["harmonics"][2] == pytest.approx(-40, abs=0.05)
+    assert found["harmonics"][3] < -150
+    assert found["well_margin_mv"] == pytest.approx(300, abs=0.01)
+
+
+def test_point_figures_at_the_top_of_the_band():
+    table = point_table(5e3, {1: 0.15, 3: 0.15e-2}, {1: 0.15})
+    found = model_records.point_figures(table, 5e3)
+    assert found["periods"] == 10
+    assert found["thd_dbc"] == pytest.approx(-40, abs=0.05)
+    assert found["harmonics"][3] == pytest.approx(-40, abs=0.05)
+    assert found["harmonics"][2] < -150
+
+
+def test_point_figures_reject_a_broken_window_or_a_missing_node():
+    table = point_table(1e3, {1: 0.15}, {1: 0.15})
+    with pytest.raises(model_records.RecordError):
+        model_records.point_figures(table, 750.0)
+    with pytest.raises(model_records.RecordError):
+        model_records.point_figures(table, 1e3, window=1e-3)
+    del table["v(xdut.outf)"]
     with pytest.raises(measure.MeasureError):
-        model_records.harmonic_dbc(time, np.full(len(time), 0.9), 1e3, 2, 2)
-    with pytest.raises(measure.MeasureError):
-        model_records.harmonic_dbc(time, signal, 1e3, 4, 2)
+        model_records.point_figures(table, 1e3)
+
+
+def write_point_run(folder, vpp, frequency):
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text(f"Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\ntone_vpp = {vpp:g}\n"
+                                    f"tone_hz = {frequency:g}\nstep_us = 1\n")
+    table = point_table(frequency, {1: vpp / 2, 2: vpp / 200}, {1: vpp / 2})
+    names = list(table)
+    rows = np.column_stack([table[name] for name in names])
+    np.savetxt(folder / "thd_point.dat", rows, header=" ".join(names), comments="")
+    return {"folder": folder, "reused": False, "made": 0.0}
+
+
+def test_load_point_reads_the_run_and_checks_the_tone_it_ran(tmp_path):
+    run = write_point_run(tmp_path / "spec/thd_point/typical_vpp_1.5_ftone_1000", 1.5, 1e3)
+    found = model_records.load_point(run, (1.5, 1e3))
+    assert found["thd_dbc"] == pytest.approx(-40, abs=0.05)
+    assert found["folder"] == run["folder"]
+    for asked in ((0.3, 1e3), (1.5, 5e3)):
+        with pytest.raises(model_records.RecordError):
+            model_records.load_point(run, asked)
+    (run["folder"] / "run.log").unlink()
+    with pytest.raises(model_records.RecordError):
+        model_records.load_point(run, (1.5, 1e3))
+
+
+def test_found_folder_takes_the_one_run_of_the_corner(tmp_path):
+    spec = tmp_path / "spec/thd_point"
+    assert model_records.found_folder(tmp_path, "thd_point", "typical") is None
+    (spec / "slow_cold_vpp_1.5").mkdir(parents=True)
+    assert model_records.found_folder(tmp_path, "thd_point", "typical") is None
+    (spec / "typical_vpp_1.5").mkdir()
+    assert model_records.found_folder(tmp_path, "thd_point", "typical") == spec / "typical_vpp_1.5"
+    (spec / "typical_vpp_0.3").mkdir()
+    with pytest.raises(model_records.RecordError):
+        model_records.found_folder(tmp_path, "thd_point", "typical")
+
+
+def test_load_codes_needs_both_end_codes(tmp_path):
+    (tmp_path / "command.log").write_text("code0_corner_hz = 3649.2\ncode31_corner_hz = 5924.0\n")
+    assert model_records.load_codes({"folder": tmp_path}) == {0: 3649.2, 31: 5924.0}
+    (tmp_path / "command.log").write_text("code0_corner_hz = 3649.2\n")
+    with pytest.raises(model_records.RecordError):
+        model_records.load_codes({"folder": tmp_path})
+
+
+# AGREEMENT
+
+AMPLITUDES = model_records.AMPLITUDES_VPP
+
+
+def test_marks_of_an_easy_point_and_a_far_extreme():
+    found = model_records.marks(AMPLITUDES, {0.3: -0.4, 1.5: -7.0}, 3.0)
+    assert [found[value] for value in (0.1, 0.2)] == ["unchecked"] * 2
+    assert found[0.3] == "agrees"
+    assert {found[value] for value in AMPLITUDES if 0.3 < value < 1.5} == {"unchecked"}
+    assert found[1.5] == "differs"
+
+
+def test_marks_bracket_only_between_two_agreeing_checks_in_either_order():
+    for checks in ({0.3: -0.4, 0.9: 2.9, 1.5: 3.5}, {1.5: 3.5, 0.9: 2.9, 0.3: -0.4}):
+        found = model_records.marks(AMPLITUDES, checks, 3.0)
+        assert {found[value] for value in AMPLITUDES if 0.3 < value < 0.9} == {"bracketed"}
+        assert found[0.9] == "agrees"
+        assert {found[value] for value in AMPLITUDES if 0.9 < value < 1.5} == {"unchecked"}
+        assert found[1.5] == "differs"
+
+
+def test_marks_judge_the_size_of_the_difference_on_both_sides():
+    found = model_records.marks((1, 2, 3, 4), {1: 3.0, 2: -3.0, 3: -3.01, 4: 3.01}, 3.0)
+    assert [found[value] for value in (1, 2, 3, 4)] == ["agrees", "agrees", "differs", "differs"]
+    found = model_records.marks((1, 2, 3), {1: 0.5, 3: -3.5}, 3.0)
+    assert found[2] == "unchecked"
+
+
+def test_marks_pass_over_a_failed_check():
+    found = model_records.marks((1, 2, 3), {1: 0.5, 2: None, 3: 0.7}, 3.0)
+    assert found == {1: "agrees", 2: "bracketed", 3: "agrees"}
+    assert set(model_records.marks((1, 2), {1: None}, 3.0).values()) == {"unchecked"}
+
+
+def test_marks_reject_a_stray_check_a_bad_limit_and_a_bad_difference():
+    with pytest.raises(model_records.RecordError):
+        model_records.marks((1, 2, 3), {4: 0.5}, 3.0)
+    for limit in (0, -3.0, float("nan")):
+        with pytest.raises(model_records.RecordError):
+            model_records.marks((1, 2, 3), {1: 0.5}, limit)
+    with pytest.raises(model_records.RecordError):
+        model_records.marks((1, 2, 3), {1: float("nan")}, 3.0)
+    with pytest.raises(model_records.RecordError):
+        model_records.marks((1, 2, 2), {1: 0.5}, 3.0)
+
+
+def test_spans_group_neighbours_in_sweep_order():
+    assert model_records.spans((5, 1, 2, 3, 4), {1, 2, 4}) == [(1, 2), (4, 4)]
+    assert model_records.spans((1, 2, 3), set()) == []
+    assert model_records.spans_text(AMPLITUDES, {0.1, 0.2, 0.4, 0.5, 1.5}, "{:.1f}", "Vpp") == "0.1 to 0.2, 0.4 to 0.5, 1.5 Vpp"
+    assert model_records.spans_text((1, 2), set(), "{}", "") == "none"
+
+
+def test_marked_qualifies_every_figure_but_a_bracketed_one():
+    assert model_records.marked(-47.04, "differs") == "-47.0 (differs)"
+    assert model_records.marked(-55.0, "bracketed") == "-55.0"
+    assert model_records.marked(None, "unchecked") == "failed"
+
+
+def test_fitted_agreement_takes_the_largest_size_in_both_orders():
+    assert model_records.fitted_agreement([0.63, -0.81, None]) == pytest.approx(0.81)
+    assert model_records.fitted_agreement([-0.81, 0.63]) == pytest.approx(0.81)
+    with pytest.raises(model_records.RecordError):
+        model_records.fitted_agreement([None, None])
+    with pytest.raises(model_records.RecordError):
+        model_records.fitted_agreement([0.6, float("inf")])
 
 
 # PICKING AND WRITING
