@@ -42,15 +42,19 @@ SPECTRUM_PERIODS = 200
 SPECTRUM_HARMONICS = tuple(range(2, 11))
 
 # TRANSISTOR POINTS
-# the easy point and the largest amplitude and highest frequency of the sweeps, at every corner
-TRANSISTOR_POINTS = ((TONE_VPP, TONE_HZ), (max(AMPLITUDES_VPP), TONE_HZ), (TONE_VPP, max(FREQUENCIES_HZ)))
+# both ends of the amplitude sweep and the top of the frequency sweep, with points between them, at every corner
+TRANSISTOR_AMPLITUDES_VPP = (0.1, 0.3, 0.6, 0.9, 1.2, 1.5)
+TRANSISTOR_FREQUENCIES_HZ = (1e3, 2e3, 3e3, 4e3, 5e3)
+TRANSISTOR_POINTS = tuple(dict.fromkeys([*((vpp, TONE_HZ) for vpp in TRANSISTOR_AMPLITUDES_VPP),
+                                         *((TONE_VPP, frequency) for frequency in TRANSISTOR_FREQUENCIES_HZ)]))
 TRANSISTOR_WINDOW_S = 2e-3                 # end of thd_point.dat, whole periods of every tone above
 AGREEMENT_DB = 3.0
 
 # TRIM
 MID_CODE = 16
 CODES = tuple(range(32))
-TRANSISTOR_CODES = (0, 31)
+TRANSISTOR_CODES = (0, 8, 24, 31)
+AGREEMENT_PCT = 3.0                        # the specification's agreement of the model's -3 dB corner
 TARGET_HZ = 5000.0
 PAIR_CURRENTS = ("i1", "i2", "i3", "i4", "i5")
 MODELS = {"t": "palwell_gm_t", "q": "palwell_gm_q"}
@@ -266,9 +270,14 @@ def spans_text(values, chosen, form, unit):
                      for first, last in runs) + f" {unit}"
 
 
-def marked(value, mark, digits=1):
-    """A model figure with its mark; a bracketed figure stands bare."""
-    return cell(value, digits) + ("" if mark in (None, "bracketed") or value is None else f" ({mark})")
+def marked(value, mark, digits=1, difference=None, unit="dB"):
+    """A model figure with its mark, and at a checked point its difference from the transistors; a bracketed
+    figure stands bare."""
+    if value is None or mark in (None, "bracketed"):
+        return cell(value, digits)
+    if mark in ("agrees", "differs") and difference is not None:
+        return f"{cell(value, digits)} ({mark}, {difference:+.{1 if unit == 'dB' else 2}f} {unit})"
+    return f"{cell(value, digits)} ({mark})"
 
 
 def worst(rows, key):
@@ -277,6 +286,14 @@ def worst(rows, key):
     if not judged:
         raise RecordError(f"no row holds {key}")
     return max(judged, key=lambda row: row[key])
+
+
+def largest_size(rows, key):
+    """The row whose value of key is largest in size, either sign, the first one on a tie."""
+    judged = [row for row in rows if row.get(key) is not None]
+    if not judged:
+        raise RecordError(f"no row holds {key}")
+    return max(judged, key=lambda row: abs(row[key]))
 
 
 # OUTPUT
@@ -541,7 +558,8 @@ def difference(model, transistor):
 
 
 MARK_TEXT = ("A model figure marked *agrees* lies at a transistor point within {limit}, and one marked *differs* at a "
-             "transistor point further off. A figure without a mark lies between two neighbouring transistor points "
+             "transistor point further off. Both carry the model's difference from the transistors, model minus "
+             "transistors. A figure without a mark lies between two neighbouring transistor points "
              "that both agree. One marked *unchecked* has no such pair about it: it lies beyond the last transistor "
              "point, or between a point that agrees and one that differs, so it must not be quoted without the "
              "transistors.")
@@ -598,18 +616,23 @@ def record_thd(arguments):
               f"Each transient runs at a fixed step of 1/{POINTS_PER_PERIOD} of a period. The first {SETTLE_PERIODS} "
               f"periods are left to settle and the next {THD_PERIODS} are measured with measure.thd_dbc, so the "
               "record length follows the tone, not a fixed time.", "",
-              "The transistor filter is run at the easy point and at both extremes of the sweeps "
-              f"({', '.join(f'{vpp * 1e3:.0f} mVpp at {frequency:g} Hz' for vpp, frequency in TRANSISTOR_POINTS)}) at "
-              "every corner, code 16, by the thd_point bench of benches/model_records.toml (palwell_gm extracted, the "
-              "other blocks schematic). Its THD is taken at OUTF, as the model's, over the last "
-              f"{TRANSISTOR_WINDOW_S * 1e3:g} ms of a 5 ms transient at a 1 us step.", "",
+              "The transistor filter is run at every corner, code 16, by the thd_point bench of "
+              "benches/model_records.toml (palwell_gm extracted, the other blocks schematic). It covers both ends "
+              f"of the amplitude sweep ({', '.join(f'{vpp:g}' for vpp in TRANSISTOR_AMPLITUDES_VPP)} Vpp at "
+              f"{TONE_HZ:g} Hz) and the frequency sweep from {TONE_HZ:g} Hz to its top "
+              f"({', '.join(f'{frequency:g}' for frequency in TRANSISTOR_FREQUENCIES_HZ)} Hz at "
+              f"{TONE_VPP * 1e3:.0f} mVpp). Its THD is taken at OUTF, as the model's, over the last "
+              f"{TRANSISTOR_WINDOW_S * 1e3:g} ms of a 5 ms transient at a 1 us step. The frequencies below "
+              f"{TONE_HZ:g} Hz are not run on transistors, since two whole periods there are longer than that "
+              "window, so their model figures stay unchecked.", "",
               "## Runs", "", *run_rows(runs), "", f"Model transients are in `{relative(folder)}`.", ""]
 
     def sweep_table(sweep, key, label, digits):
         body = []
         for value in sorted({row[key] for row in rows if row["sweep"] == sweep}):
             found = {row["corner"]: row for row in rows if row["sweep"] == sweep and row[key] == value}
-            body.append((f"{value:{digits}}", *(marked(found[corner]["thd_dbc"], found[corner]["check"]) for corner in CORNERS)))
+            body.append((f"{value:{digits}}", *(marked(found[corner]["thd_dbc"], found[corner]["check"], 1, found[corner]["difference_db"])
+                                                   for corner in CORNERS)))
         return table([label, *(f"{corner} (dBc)" for corner in CORNERS)], body)
 
     lines += ["## THD against amplitude", "", f"The tone is at {TONE_HZ:g} Hz. "
@@ -625,7 +648,7 @@ def record_thd(arguments):
             top = log.attempt(f"worst THD at {corner}, {sweep} sweep", worst, chosen, "thd_dbc")
             if top:
                 summary.append((corner, sweep, f"{top['amplitude_vpp']:.1f}", f"{top['frequency_hz']:.0f}",
-                                marked(top["thd_dbc"], top["check"])))
+                                marked(top["thd_dbc"], top["check"], 1, top["difference_db"])))
     lines += ["## Worst points of the model", "", *table(["corner", "sweep", "Vpp", "Hz", "THD (dBc)"], summary), ""]
 
     compared = []
@@ -710,13 +733,12 @@ def record_trim(arguments):
                      "error_pct": error_pct(value, theirs)})
 
     # MARKS
-    limit = log.attempt("agreement at code 16", fitted_agreement, [row["error_pct"] for row in rows if row["code"] == MID_CODE])
     checked = (MID_CODE, *TRANSISTOR_CODES)
     for corner in CORNERS:
         chosen = [row for row in rows if row["corner"] == corner]
-        found = marks(CODES, {row["code"]: row["error_pct"] for row in chosen if row["code"] in checked}, limit) if limit else {}
+        found = marks(CODES, {row["code"]: row["error_pct"] for row in chosen if row["code"] in checked}, AGREEMENT_PCT)
         for row in chosen:
-            row["check"] = found.get(row["code"], "unchecked")
+            row["check"] = found[row["code"]]
 
     lines = heading("Trim table of the behavioural model", "trim", arguments)
     lines += ["We take the -3 dB corner of the behavioural filter (gain from VIN to OUTF, AC from 100 Hz to 50 kHz at "
@@ -730,14 +752,16 @@ def record_trim(arguments):
               f"at codes {', '.join(str(code) for code in sorted(checked))} at every corner.", "",
               "## Runs", "", *run_rows(runs), "", f"Model decks are in `{relative(folder)}`.", ""]
 
-    agreement = f"{limit:.2f} %" if limit else "the model's agreement at code 16"
     body = []
     for code in CODES:
         found = {row["corner"]: row for row in rows if row["code"] == code}
-        body.append((code, *(marked(found[corner]["corner_hz"], found[corner]["check"], 0) for corner in CORNERS)))
+        body.append((code, *(marked(found[corner]["corner_hz"], found[corner]["check"], 0, found[corner]["error_pct"], "%")
+                             for corner in CORNERS)))
     lines += ["## Corner frequency against code", "",
-              f"{MARK_TEXT.format(limit=agreement)} The limit is the largest difference between model and transistors "
-              "at code 16 over the corners, the agreement that the model bench states where the model was fitted.", "",
+              f"{MARK_TEXT.format(limit=f'{AGREEMENT_PCT:g} %')} The limit is the specification's agreement of the "
+              "model's -3 dB corner. A corner "
+              f"{AGREEMENT_PCT:g} % off moves the gain by 0.5 dB at most (40 dB a decade above the corner), well "
+              "inside the 3 dB that the THD and spectrum records allow.", "",
               *table(["code", *(f"{corner} (Hz)" for corner in CORNERS)], body), ""]
 
     summary = []
@@ -749,7 +773,9 @@ def record_trim(arguments):
         hertz = {row["code"]: row["corner_hz"] for row in chosen}
         code = measure.nearest_code(list(hertz), list(hertz.values()), TARGET_HZ)
         mark = next(row["check"] for row in chosen if row["code"] == code)
-        summary.append((corner, code, marked(hertz[code], mark, 0), f"{min(hertz.values()):.0f} to {max(hertz.values()):.0f}"))
+        error = next(row["error_pct"] for row in chosen if row["code"] == code)
+        summary.append((corner, code, marked(hertz[code], mark, 0, error, "%"),
+                        f"{min(hertz.values()):.0f} to {max(hertz.values()):.0f}"))
     lines += ["## Code nearest 5 kHz", "", *table(["corner", "code", "corner (Hz)", "range over codes (Hz)"], summary), ""]
 
     compared = []
@@ -769,9 +795,8 @@ def record_trim(arguments):
               f"({printed}).", "",
               *table(["corner", "code", "model (Hz)", "transistors (Hz)", "model error (%)", "mark", "transistor run"], compared), ""]
 
-    errors = [row for row in rows if row["code"] in checked and row["error_pct"] is not None]
-    if errors:
-        largest = max(errors, key=lambda row: abs(row["error_pct"]))
+    largest = log.attempt("largest model error", largest_size, rows, "error_pct")
+    if largest:
         lines += [f"The largest error is {largest['error_pct']:.2f} % at {largest['corner']}, code {largest['code']}.", ""]
 
     regions = []
@@ -782,16 +807,6 @@ def record_trim(arguments):
     lines += ["## Regions", "", *table(["corner", "codes that agree or are bracketed", "differ", "unchecked"], regions), ""]
     columns = ["corner", "code", "corner_hz", "transistor_hz", "error_pct", "check"]
     return finish(log, RECORDS / "model_trim_table", lines, columns, rows)
-
-
-def fitted_agreement(errors):
-    """The model's agreement where it was fitted: the largest error at code 16 over the corners, as a size."""
-    judged = [abs(error) for error in errors if error is not None]
-    if not judged:
-        raise RecordError("no corner gave both a model and a transistor corner at code 16")
-    if not all(math.isfinite(error) for error in judged):
-        raise RecordError(f"an error at code 16 is not finite: {judged}")
-    return max(judged)
 
 
 def error_pct(model, transistor):

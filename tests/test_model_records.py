@@ -243,10 +243,14 @@ def test_found_folder_takes_the_one_run_of_the_corner(tmp_path):
         model_records.found_folder(tmp_path, "thd_point", "typical")
 
 
-def test_load_codes_needs_both_end_codes(tmp_path):
-    (tmp_path / "command.log").write_text("code0_corner_hz = 3649.2\ncode31_corner_hz = 5924.0\n")
-    assert model_records.load_codes({"folder": tmp_path}) == {0: 3649.2, 31: 5924.0}
-    (tmp_path / "command.log").write_text("code0_corner_hz = 3649.2\n")
+def test_load_codes_needs_every_checked_code(tmp_path):
+    printed = {0: 3649.2, 8: 4241.0, 24: 5487.5, 31: 5924.0}
+    (tmp_path / "command.log").write_text("".join(f"code{code}_corner_hz = {hz}\n" for code, hz in printed.items()))
+    assert model_records.load_codes({"folder": tmp_path}) == printed
+    (tmp_path / "command.log").write_text("code0_corner_hz = 3649.2\ncode8_corner_hz = 4241.0\ncode31_corner_hz = 5924.0\n")
+    with pytest.raises(model_records.RecordError):
+        model_records.load_codes({"folder": tmp_path})
+    (tmp_path / "command.log").write_text("code0_corner_hz = 3649.2\ncode8_corner_hz = 42x1\n")
     with pytest.raises(model_records.RecordError):
         model_records.load_codes({"folder": tmp_path})
 
@@ -306,18 +310,12 @@ def test_spans_group_neighbours_in_sweep_order():
 
 
 def test_marked_qualifies_every_figure_but_a_bracketed_one():
-    assert model_records.marked(-47.04, "differs") == "-47.0 (differs)"
-    assert model_records.marked(-55.0, "bracketed") == "-55.0"
+    assert model_records.marked(-47.04, "differs", 1, -7.02) == "-47.0 (differs, -7.0 dB)"
+    assert model_records.marked(-63.1, "agrees", 1, 0.32) == "-63.1 (agrees, +0.3 dB)"
+    assert model_records.marked(3620.4, "agrees", 0, -0.813, "%") == "3620 (agrees, -0.81 %)"
+    assert model_records.marked(-55.0, "bracketed", 1, None) == "-55.0"
+    assert model_records.marked(-59.0, "unchecked") == "-59.0 (unchecked)"
     assert model_records.marked(None, "unchecked") == "failed"
-
-
-def test_fitted_agreement_takes_the_largest_size_in_both_orders():
-    assert model_records.fitted_agreement([0.63, -0.81, None]) == pytest.approx(0.81)
-    assert model_records.fitted_agreement([-0.81, 0.63]) == pytest.approx(0.81)
-    with pytest.raises(model_records.RecordError):
-        model_records.fitted_agreement([None, None])
-    with pytest.raises(model_records.RecordError):
-        model_records.fitted_agreement([0.6, float("inf")])
 
 
 # PICKING AND WRITING
@@ -329,6 +327,16 @@ def test_worst_takes_the_highest_in_both_orders_and_passes_over_failures():
     assert model_records.worst([failed, high, low], "thd_dbc")["name"] == "high"
     with pytest.raises(model_records.RecordError):
         model_records.worst([failed], "thd_dbc")
+
+
+def test_largest_size_takes_either_sign_in_both_orders():
+    low, high = {"error_pct": 0.63, "code": 0}, {"error_pct": -1.84, "code": 31}
+    failed = {"error_pct": None, "code": 8}
+    assert model_records.largest_size([low, high, failed], "error_pct")["code"] == 31
+    assert model_records.largest_size([failed, high, low], "error_pct")["code"] == 31
+    assert model_records.largest_size([{"error_pct": 2.5, "code": 24}, high], "error_pct")["code"] == 24
+    with pytest.raises(model_records.RecordError):
+        model_records.largest_size([failed], "error_pct")
 
 
 def test_write_csv_leaves_a_failed_value_empty(tmp_path):
