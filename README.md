@@ -55,7 +55,9 @@ commit and run folders:
 - `make model-thd`, `make model-trim` and `make model-spectrum` run the behavioural filter with the
   parameters of a model bench run at each corner: THD against amplitude (0.1 to 1.5 Vpp) and frequency
   (100 Hz to 5 kHz), the corner at every code, and a 200-period spectrum of a 300 mVpp, 1 kHz tone. Each
-  reruns one point on transistors and compares the two.
+  reruns the transistor filter at points along the record at every corner, and marks every model figure that
+  lies more than 3 dB (3 % for a corner frequency) from the transistors or was not checked. `RECORD_RUNS`
+  sets the folder of their runs, and `REUSE=--reuse` keeps the runs already there.
 - `make datasheet-figures` runs the psrr, startup and swing benches of `benches/datasheet.toml` at the three
   corners.
 

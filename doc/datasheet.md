@@ -132,8 +132,8 @@ trim DAC by `trim_weights`, two well taps of one pair swapped in schematic and l
 
 These figures come from `make datasheet-figures` (record `doc/records/datasheet_figures.md`, written on
 2026-12-24 at commit a3d269a, whose working tree held these benches before they were committed) and from the
-trim table of the model (`doc/records/model_trim_table.md`). They are measured at the mid code, palwell_gm extracted, and no
-row judges them.
+trim table of the model (`doc/records/model_trim_table.md`, commit 2ddbc40). They are measured at the mid
+code, palwell_gm extracted, and no row judges them.
 
 | Figure | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|
@@ -143,7 +143,11 @@ row judges them.
 | start-up, VDD and IBIAS ramped together over 1 ms | 34 us | 25 us | 29 us | startup bench |
 | output range, gain within 5 % of its value at 0.9 V in | 0.92 to 3.06 V | 0.98 to 2.78 V | 0.85 to 3.32 V | swing bench |
 | output impedance at 1 kHz | 128 kOhm | 130 kOhm | 126 kOhm | swing bench |
-| trim step near 5 kHz, per code | 78 Hz | 70 Hz | 88 Hz | model trim table |
+| trim step near 5 kHz, per code, model | 79 Hz | 71 Hz | 89 Hz | model trim table |
+| trim step on transistors, codes 16 to 24, 24 to 31 and 8 to 16 | 73 Hz | 64 Hz | 83 Hz | model trim table |
+
+Near 5 kHz the model's trim step is 7 to 10 % above the transistors', although every corner frequency that
+it gives agrees with the transistors within 3 %.
 
 Start-up runs from the later of VDD and IBIAS reaching its final value until VOUT stays within 1 % of its
 settled level. The late IBIAS is the slower order at every corner.
@@ -208,19 +212,88 @@ The fit takes one width for all five pairs over the whole sweep, and that width 
 bench's. At typical the model's gm at zero input is about 0.9 % above the transistors', the same size as the
 corner error (`doc/notes/model-gm-fit.md`).
 
-The long records run the behavioural filter with the parameters of model bench runs made on 2026-12-24 at
-commit a3d269a, whose working tree held the record scripts before they were committed, and compare one point
-each with the transistors:
+#### Model records against transistors
 
-| Record | Model | Transistors | Point |
+The long records run the behavioural filter with the parameters of a model bench run at each corner, and
+rerun the transistor filter (palwell_gm extracted, the other blocks schematic, code 16) at points along each
+record. All three were written at commit 2ddbc40, with the pairs of 2/10 um, by `make model-thd`,
+`make model-trim` and `make model-spectrum`. A first pass of the THD record on that commit made its 30
+transistor runs in 32.3 min, and the written record reused them. The trim and spectrum records reused its
+model bench runs, and the spectrum record its transistor runs at 300 mVpp and 1 kHz. At those runs the model's corner at
+code 16 is 4907, 4383 and 5547 Hz against 4869, 4353 and 5505 Hz on transistors, at typical, slow_cold and
+fast_hot.
+
+A model figure counts as checked where a transistor point lies within 3 dB of it (3 % for a corner
+frequency, the specification's agreement of the model's corner), or where it lies between two such points of
+the same sweep. In the tables below the difference is model minus transistors, and **over** marks a point
+where it exceeds the limit. A model figure in a region marked over, or not checked, must not be quoted
+without the transistor figure beside it.
+
+**THD against amplitude and frequency** (`doc/records/model_thd.md`, THD at OUTF, harmonics 2 to 9)
+
+| Point | Corner | Model | Transistors | Difference | Mark |
+|---|---|---|---|---|---|
+| 300 mVpp, 1 kHz | typical | -64.4 dBc | -62.9 dBc | -1.5 dB | |
+| 300 mVpp, 1 kHz | slow_cold | -60.8 dBc | -61.5 dBc | +0.8 dB | |
+| 300 mVpp, 1 kHz | fast_hot | -70.6 dBc | -64.9 dBc | -5.7 dB | **over** |
+| 1.5 Vpp, 1 kHz | typical | -48.1 dBc | -38.3 dBc | -9.7 dB | **over** |
+| 1.5 Vpp, 1 kHz | slow_cold | -44.0 dBc | -27.6 dBc | -16.4 dB | **over** |
+| 1.5 Vpp, 1 kHz | fast_hot | -51.0 dBc | -35.4 dBc | -15.5 dB | **over** |
+| 300 mVpp, 5 kHz | typical | -45.8 dBc | -55.2 dBc | +9.4 dB | **over** |
+| 300 mVpp, 5 kHz | slow_cold | -46.0 dBc | -57.0 dBc | +11.0 dB | **over** |
+| 300 mVpp, 5 kHz | fast_hot | -45.9 dBc | -51.3 dBc | +5.4 dB | **over** |
+
+The transistor points lie at 0.1, 0.3, 0.6, 0.9, 1.2 and 1.5 Vpp at 1 kHz, and at 1 to 5 kHz in 1 kHz steps
+at 300 mVpp. Along the sweeps the model stands as follows:
+
+| Corner | Sweep | Within 3 dB | Over 3 dB | Not checked |
+|---|---|---|---|---|
+| typical | amplitude | 0.3 to 1.2 Vpp | 0.1, 1.5 Vpp | 0.2, 1.3 to 1.4 Vpp |
+| typical | frequency | 1 to 2 kHz | 3 to 5 kHz | 100 to 500 Hz |
+| slow_cold | amplitude | 0.1 to 0.6 Vpp | 0.9, 1.2, 1.5 Vpp | 0.7 to 0.8, 1.0 to 1.1, 1.3 to 1.4 Vpp |
+| slow_cold | frequency | 1 kHz | 2 to 5 kHz | 100 to 500 Hz |
+| fast_hot | amplitude | 0.6 to 1.2 Vpp | 0.1, 0.3, 1.5 Vpp | 0.2, 0.4 to 0.5, 1.3 to 1.4 Vpp |
+| fast_hot | frequency | 2 to 3 kHz | 1 kHz, 4 to 5 kHz | 100 to 500 Hz |
+
+- At large amplitude the model is optimistic. On transistors the THD at slow_cold climbs from -55.3 dBc at
+  0.6 Vpp to -45.7, -33.6 and -27.6 dBc at 0.9, 1.2 and 1.5 Vpp, while the model stays between -54.0 and
+  -44.0 dBc. At typical and fast_hot the same climb starts above 1.2 Vpp.
+- At 300 mVpp the model is pessimistic by 3.6 to 13.7 dB from 2 kHz at slow_cold, 3 kHz at typical and 4
+  kHz at fast_hot. Its THD rises to about -46 dBc at 4 and 5 kHz at every corner, where the transistors give
+  -50.3 to -59.4 dBc.
+- At 0.1 and 0.3 Vpp at fast_hot, and at 0.1 Vpp at typical, the model is 4.6 to 8.4 dB optimistic.
+- The model's THD below 1 kHz was not checked, because two whole periods there are longer than the 2 ms
+  window of the transistor runs.
+
+**Trim table** (`doc/records/model_trim_table.md`, -3 dB corner, model at OUTF, transistors at VOUT)
+
+| Code | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| `doc/records/model_thd.md` | -63.1 dBc | -62.7 dBc | THD, typical, 300 mVpp, 1 kHz |
-| `doc/records/model_trim_table.md` | 3620 and 6032 Hz | 3649 and 5924 Hz | corner at codes 0 and 31, typical |
-| `doc/records/model_spectrum.md` | -76.0 and -63.4 dBc | -63.0 and -74.9 dBc | harmonics 2 and 3, typical, 300 mVpp, 1 kHz |
+| 0 | 3646 / 3684 Hz, -1.05 % | 3254 / 3292 Hz, -1.16 % | 4125 / 4170 Hz, -1.09 % |
+| 8 | 4277 / 4281 Hz, -0.10 % | 3818 / 3826 Hz, -0.21 % | 4836 / 4843 Hz, -0.14 % |
+| 16 | 4907 / 4869 Hz, +0.78 % | 4383 / 4353 Hz, +0.68 % | 5547 / 5505 Hz, +0.76 % |
+| 24 | 5539 / 5452 Hz, +1.60 % | 4948 / 4874 Hz, +1.52 % | 6258 / 6160 Hz, +1.60 % |
+| 31 | 6092 / 5956 Hz, +2.28 % | 5442 / 5325 Hz, +2.20 % | 6880 / 6727 Hz, +2.27 % |
 
-Across the corners the model's THD at 300 mVpp and 1 kHz lies between -68.3 and -59.8 dBc, and at 1.5 Vpp
-between -50.4 and -40.5 dBc. The model's corner spans 3620 to 6032 Hz over the codes at typical, 3242 to 5405
-Hz at slow_cold and 4079 to 6792 Hz at fast_hot, so every corner has codes on both sides of 5 kHz.
+Each cell gives the model's corner, the transistors' and the model's error. Every code at every corner is
+within 3 %, so no region of the trim table is over. The error grows with the code at every corner, so the
+model's step per code is 6 to 10 % larger than the transistors' between the checked codes (79 against 73 Hz
+from code 16 to 24 at typical). The record scales only the tail currents and the mirror pole with the code, and holds every other
+parameter at its code-16 value. On transistors the end codes reach 3684 to 5956 Hz at typical, 3292 to 5325
+Hz at slow_cold and 4170 to 6727 Hz at fast_hot, so every corner has codes on both sides of 5 kHz.
+
+**Spectrum** (`doc/records/model_spectrum.md`, 300 mVpp at 1 kHz, levels at OUTF)
+
+| Harmonic | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| 2 | -93.6 / -63.1 dBc, -30.5 dB **over** | -77.3 / -61.8 dBc, -15.5 dB **over** | -87.4 / -65.0 dBc, -22.4 dB **over** |
+| 3 | -64.5 / -79.3 dBc, +14.7 dB **over** | -61.0 / -75.0 dBc, +14.0 dB **over** | -70.8 / -84.5 dBc, +13.7 dB **over** |
+
+Every harmonic from 2 to 10 is over at every corner, except the 10th at typical, where both lie near -174
+dBc. The model's distortion is mostly third harmonic, and the transistors' mostly second. The THD of the two
+agrees at typical and slow_cold only because the largest harmonic of each has about the same level. The
+transistor levels below about -100 dBc come from runs at the sign-off tolerances and were not checked at a
+finer step. The model gives neither the shape nor the levels of the spectrum at any corner.
 
 ## Power-up
 
@@ -299,9 +372,9 @@ with palwell_gm extracted.
 | ![response near the chosen code](response.png) | gain at the typical corner near its chosen code |
 | ![gm against input](gm_dc.png) | gm of one transconductor against its differential input, with the 10 % band |
 | ![noise](noise.png) | input-referred noise density from `.noise` |
-| ![THD against amplitude](thd_amplitude.png) | THD of the behavioural filter against amplitude at 1 kHz, from `doc/records/model_thd.csv` |
-| ![THD against frequency](thd_frequency.png) | THD of the behavioural filter against frequency at 300 mVpp, from the same record |
-| ![trim table](trim_table.png) | corner of the behavioural filter at every code and corner, from `doc/records/model_trim_table.csv` |
+| ![THD against amplitude](thd_amplitude.png) | THD of the behavioural filter against amplitude at 1 kHz, from `doc/records/model_thd.csv`, with the transistor points as crosses and open markers where the model is over 3 dB off or not checked |
+| ![THD against frequency](thd_frequency.png) | THD of the behavioural filter against frequency at 300 mVpp, from the same record and marked in the same way |
+| ![trim table](trim_table.png) | corner of the behavioural filter at every code and corner, from `doc/records/model_trim_table.csv`, with the transistor points as crosses |
 | ![layout](palwell_gm_layout.png) | the drawn palwell_gm |
 
 ## Not met and not run
@@ -313,11 +386,14 @@ with palwell_gm extracted.
   samples).
 - During power-up a pair source-well junction goes forward before the bias is up, as described above. No
   row judges `powerup_margin_mv`.
-- The behavioural model's THD agrees with the transistors within 0.4 dB at 300 mVpp and 1 kHz, but its
-  second and third harmonics, taken one at a time, differ by 13 and 11.5 dB. The model must not be used for
-  single harmonics.
+- The behavioural model's THD is over 3 dB from the transistors at 1.5 Vpp at every corner (up to 16.4 dB
+  optimistic, at slow_cold), from 0.9 Vpp at slow_cold, at 300 mVpp from 2 kHz at slow_cold, 3 kHz at
+  typical and 4 kHz at fast_hot (up to 13.7 dB pessimistic), and at 0.1 and 0.3 Vpp at fast_hot. Its THD
+  below 1 kHz was not checked on transistors. Its single harmonics are over 3 dB at every corner, by 13.7 to
+  30.5 dB for the second and third, so the model must not be used for the spectrum.
 - The model's trim table scales only the tail currents and the mirror pole with the code. Against the
-  transistors it is 0.81 % low at code 0 and 1.84 % high at code 31 at the typical corner.
+  transistors it is 1.05 to 1.16 % low at code 0 and 2.20 to 2.28 % high at code 31, within 3 % at every
+  code but with a step per code 7 to 10 % too large near 5 kHz.
 - Noise comes from `.noise` alone. The model holds no noise, so its spectrum record shows only the numerical
   floor of the deck.
 - Only palwell_gm is drawn. The other blocks are schematics with estimated wire loads, and there is no
