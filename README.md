@@ -34,17 +34,34 @@ a user looks for beyond the rows, the behavioural model, power-up and layout.
 ## Results
 
 <!-- results: begin -->
+Written by `python3 doc/rows.py` from the clean-clone run of .ci/run on commit 1eac1fa on 2026-12-24.
+
+| Figure | Row | Limit | Least | Typical | Greatest | Unit | Status |
+|---|---|---|---|---|---|---|---|
+| linear range of one transconductor, gm within 10 % of its peak | linear_range | at least 150 | 193.3 | 206.8 | 228.6 | mV | pass |
+| THD at 300 mVpp and 1 kHz | thd | at most -35 | -64.83 | -62.88 | -61.5 | dBc | pass |
+| -3 dB corner error from 5 kHz after trim, 3.0 to 3.6 V | corner_supply | at most 3 | 0.509 | 0.509 | 0.789 | % | pass |
+| -3 dB corner error after trim, 0 and 70 C | corner_temperature | at most 10 | 1.039 | 1.039 | 1.385 | % | pass |
+| 20 kHz tone rejected against 1 kHz, mid code | function_typical | 22 to 26 | 25.29 | 25.29 | 25.29 | dB | pass |
+| input-referred noise, 10 Hz to 5 kHz | noise | at most 200 | 84.59 | 85.89 | 89.12 | uV | pass |
+| input offset sigma, 30 samples | offset | at most 10 | 5.034 | 5.034 | 5.034 | mV | pass |
+| power at mid code | power | at most 10 | 4.765 | 4.765 | 4.765 | uW | pass |
+| overshoot of a 20 mV step | stability | at most 10 | 4.32 | 4.35 | 4.39 | % | pass |
+| behavioural model against the transistors, -3 dB corner | model_corner | at most 3 | 0.682 | 0.779 | 0.779 | % | pass |
+
+Least and greatest are taken over the corners that a row runs at, its own settings and its mismatch samples, and typical is the typical corner. Every figure is simulated on transistors, palwell_gm extracted and the other blocks schematic, except the model row. The datasheet gives every row.
 <!-- results: end -->
 
 ## Status
 
-The last full check is one run of `.ci/run` on a clean clone of commit 1beb813 on 2026-12-24 (17.5 min on 8
-cores). `signoff run signoff/palwell.toml` ended in SIGNOFF PASS, with all 30 rows met at the three corners
-and both planted circuit faults caught, and `signoff run signoff/palwell_gm.toml` ended in SIGNOFF PASS, with
-DRC, LVS, extraction, its four rows and the layout fault. pytest passed 136 cases. The model's corner agrees
-with the transistors within 0.56 to 0.67 %.
+The last full check is one run of `.ci/run` with an empty HOME on a clean clone of commit 1eac1fa on
+2026-12-24, which took 20.2 min on 8 cores. `signoff run signoff/palwell.toml` ended in SIGNOFF PASS, with
+all 30 rows met at their corners and both planted circuit faults caught, and `signoff run
+signoff/palwell_gm.toml` ended in SIGNOFF PASS, with DRC, LVS, extraction, its 5 spec items and the layout
+fault. pytest passed 183 cases. The linear range in the worst of 30 mismatch samples is 162.8 mV at slow_cold
+and the model's corner agrees with the transistors within 0.68 to 0.78 %.
 
-One stretch row is missed: the linear range of ±200 mV, whose best figure is 175.9 mV at slow_cold after three
+One stretch row is missed: the linear range of ±200 mV, whose best figure is 193.3 mV at slow_cold after the
 recorded attempts. It is the only entry of `signoff/pending`. The datasheet lists what else is not met or not
 run.
 

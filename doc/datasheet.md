@@ -5,8 +5,8 @@ in the vibration channel of a MEMS sensor chip. It is built on IHP SG13G2 and ru
 to 70 C. A 5-bit code sets every tail current within 0.75 to 1.25 of nominal, so one code chosen at 27 C
 and 3.3 V brings the corner to 5 kHz for each process corner.
 
-The filter is meant for large inputs: 300 mVpp at 1 kHz gives -61.7 to -64.6 dBc of THD over the corners
-(CI run on 1beb813 below, palwell_gm extracted). Each transconductor sums
+The filter is meant for large inputs: 300 mVpp at 1 kHz gives -61.5 to -64.8 dBc of THD over the corners
+(CI run on 1eac1fa below, palwell_gm extracted). Each transconductor sums
 five sg13_hv_pmos differential pairs whose input offsets come from their wells rather than from W/L scaling
 (back-gate linearization). Every pair device sits in its own NWell, and a servoed rhigh ladder, which follows
 the mean of the two integrator nodes, sets the five well voltages. The design holds no logic, so it has no
@@ -117,8 +117,8 @@ wcs) and fast_hot (ff, 3.6 V, 70 C, bcs). Rows with their own settings add 3.0 V
 
 ## Specification rows
 
-Every figure in the table comes from one run of `.ci/run` on a clean clone of commit 1beb813 on 2026-12-24,
-which took 17.5 min on 8 cores. `signoff run` ended in SIGNOFF PASS on both configurations:
+Every figure in the table comes from one run of `.ci/run` with an empty HOME on a clean clone of commit
+1eac1fa on 2026-12-24, which took 20.2 min on 8 cores. `signoff run` ended in SIGNOFF PASS on both configurations:
 `signoff/palwell.toml` (the filter, 30 of 30 rows, both planted circuit faults caught) and
 `signoff/palwell_gm.toml` (the drawn core alone, with DRC, LVS and extraction). Every bench of the filter
 simulates palwell_gm from its extracted layout and the other blocks from their schematics with estimated
@@ -127,47 +127,48 @@ mismatch row, its 30 samples. Typical is the typical corner at the row's own set
 for a mismatch row. The status is the one that `signoff` gave.
 
 <!-- rows: begin -->
-Written by `python3 doc/rows.py` from the clean-clone run of .ci/run on commit 1beb813 on 2026-12-24.
+Written by `python3 doc/rows.py` from the clean-clone run of .ci/run on commit 1eac1fa on 2026-12-24.
 
 | Row | Limit | Least | Typical | Greatest | Unit | From | Status |
 |---|---|---|---|---|---|---|---|
-| linear_range | at least 150 | 175.9 | 188 | 207.3 | mV | extracted palwell_gm, other blocks schematic | pass |
-| linear_range_stretch | at least 200 (stretch) | 175.9 | 188 | 207.3 | mV | extracted palwell_gm, other blocks schematic | missed (stretch) |
-| thd | at most -35 | -64.56 | -62.72 | -61.73 | dBc | extracted palwell_gm, other blocks schematic | pass |
-| thd_stretch | at most -40 (stretch) | -64.56 | -62.72 | -61.73 | dBc | extracted palwell_gm, other blocks schematic | met (stretch) |
-| well_bias | at least 0 | 216.8 | 256 | 316.2 | mV | extracted palwell_gm, other blocks schematic | pass |
-| corner_supply | at most 3 | 0.191 | 0.489 | 0.493 | % | extracted palwell_gm, other blocks schematic | pass |
-| corner_temperature | at most 10 | 0.258 | 0.67 | 0.67 | % | extracted palwell_gm, other blocks schematic | pass |
-| corner_untrimmed | none (stretch) | 3.307 | 3.307 | 13.05 | % | extracted palwell_gm, other blocks schematic | measured (stretch) |
-| noise | at most 200 | 77.77 | 79.19 | 82.5 | uV | extracted palwell_gm, other blocks schematic | pass |
-| offset | at most 10 | 4.002 | 4.002 | 4.002 | mV | extracted palwell_gm, other blocks schematic | pass |
-| power | at most 10 | 4.65 | 4.65 | 4.65 | uW | extracted palwell_gm, other blocks schematic | pass |
-| model_corner | at most 3 | 0.555 | 0.63 | 0.666 | % | model fitted to extracted palwell_gm | pass |
-| function | at least 18 | 22.97 | 25.26 | 27.44 | dB | extracted palwell_gm, other blocks schematic | pass |
-| function_typical | 22 to 26 | 25.26 | 25.26 | 25.26 | dB | extracted palwell_gm, other blocks schematic | pass |
-| stability | at most 10 | 4.34 | 4.35 | 4.37 | % | extracted palwell_gm, other blocks schematic | pass |
+| linear_range | at least 150 | 193.3 | 206.8 | 228.6 | mV | extracted palwell_gm, other blocks schematic | pass |
+| linear_range_stretch | at least 200 (stretch) | 193.3 | 206.8 | 228.6 | mV | extracted palwell_gm, other blocks schematic | missed (stretch) |
+| thd | at most -35 | -64.83 | -62.88 | -61.5 | dBc | extracted palwell_gm, other blocks schematic | pass |
+| thd_stretch | at most -40 (stretch) | -64.83 | -62.88 | -61.5 | dBc | extracted palwell_gm, other blocks schematic | met (stretch) |
+| well_bias | at least 0 | 230.5 | 272.6 | 337.7 | mV | extracted palwell_gm, other blocks schematic | pass |
+| corner_supply | at most 3 | 0.509 | 0.509 | 0.789 | % | extracted palwell_gm, other blocks schematic | pass |
+| corner_temperature | at most 10 | 1.039 | 1.039 | 1.385 | % | extracted palwell_gm, other blocks schematic | pass |
+| corner_untrimmed | none (stretch) | 2.612 | 2.612 | 12.38 | % | extracted palwell_gm, other blocks schematic | measured (stretch) |
+| noise | at most 200 | 84.59 | 85.89 | 89.12 | uV | extracted palwell_gm, other blocks schematic | pass |
+| offset | at most 10 | 5.034 | 5.034 | 5.034 | mV | extracted palwell_gm, other blocks schematic | pass |
+| power | at most 10 | 4.765 | 4.765 | 4.765 | uW | extracted palwell_gm, other blocks schematic | pass |
+| model_corner | at most 3 | 0.682 | 0.779 | 0.779 | % | model fitted to extracted palwell_gm | pass |
+| function | at least 18 | 22.79 | 25.29 | 27.65 | dB | extracted palwell_gm, other blocks schematic | pass |
+| function_typical | 22 to 26 | 25.29 | 25.29 | 25.29 | dB | extracted palwell_gm, other blocks schematic | pass |
+| stability | at most 10 | 4.32 | 4.35 | 4.39 | % | extracted palwell_gm, other blocks schematic | pass |
 | servo_stability | at most 10 | 0 | 0 | 0 | % | extracted palwell_gm, other blocks schematic | pass |
-| well_bias_hf | at least 0 | 133.7 | 168.4 | 227 | mV | extracted palwell_gm, other blocks schematic | pass |
-| well_bias_hf_hot_low_supply | at least 0 | 188.4 | 204.6 | 227 | mV | extracted palwell_gm, other blocks schematic | pass |
-| well_bias_hf_top_code | at least 0 | 132.5 | 169.4 | 230.5 | mV | extracted palwell_gm, other blocks schematic | pass |
-| thd_hot_low_supply | at most -35 | -64.61 | -63.02 | -61.79 | dBc | extracted palwell_gm, other blocks schematic | pass |
-| thd_hot_low_supply_stretch | at most -40 (stretch) | -64.61 | -63.02 | -61.79 | dBc | extracted palwell_gm, other blocks schematic | met (stretch) |
-| well_bias_hot_low_supply | at least 0 | 276.2 | 294.5 | 316 | mV | extracted palwell_gm, other blocks schematic | pass |
-| linear_range_mismatch | at least 150 | 151.7 |  | 206.9 | mV | extracted palwell_gm, other blocks schematic | pass |
-| servo_range | 0.6 to 1.4 | 0.824 | 0.874 | 0.965 | V | extracted palwell_gm, other blocks schematic | pass |
-| pair_spacing | 1.2 to 1.5 | 1.335 | 1.34 | 1.34 |  | extracted palwell_gm, other blocks schematic | pass |
-| pair_spacing_spread | at most 10 | 2.803 | 3.002 | 3.161 | % | extracted palwell_gm, other blocks schematic | pass |
-| trim_low_end | 0.734 to 0.766 | 0.7439 | 0.744 | 0.7443 |  | extracted palwell_gm, other blocks schematic | pass |
-| trim_high_end | 1.234 to 1.266 | 1.24 | 1.24 | 1.24 |  | extracted palwell_gm, other blocks schematic | pass |
-| trim_weights | at most 10 | 0.0526 | 0.066 | 0.0722 | % | extracted palwell_gm, other blocks schematic | pass |
-| trim_monotonic | at least 0.5 | 0.9937 | 0.9937 | 0.9983 |  | extracted palwell_gm, other blocks schematic | pass |
-| trim_ratio | at most 2 | 0.0382 | 0.0798 | 0.2068 | % | extracted palwell_gm, other blocks schematic | pass |
-| rhigh_noise | at least 5 | 9.242 | 10.49 | 11.54 | uV | extracted palwell_gm, other blocks schematic | pass |
-| model_offset_spread | at most 10 | 0.78 | 0.89 | 1.05 | % | model fitted to extracted palwell_gm | pass |
-| model_spacing | 1.2 to 1.5 | 1.284 | 1.296 | 1.297 |  | model fitted to extracted palwell_gm | pass |
-| linear_range | at least 150 | 175.9 | 188 | 207.3 | mV | extracted palwell_gm alone | pass |
-| latchup_tie_distance | at most 20 | 6.75 | 6.75 | 6.75 | um | drawn layout | pass |
+| well_bias_hf | at least 0 | 143.7 | 181.6 | 246.9 | mV | extracted palwell_gm, other blocks schematic | pass |
+| well_bias_hf_hot_low_supply | at least 0 | 203.7 | 221.5 | 246.9 | mV | extracted palwell_gm, other blocks schematic | pass |
+| well_bias_hf_top_code | at least 0 | 143 | 183.8 | 251.2 | mV | extracted palwell_gm, other blocks schematic | pass |
+| thd_hot_low_supply | at most -35 | -63.09 | -62.1 | -60.2 | dBc | extracted palwell_gm, other blocks schematic | pass |
+| thd_hot_low_supply_stretch | at most -40 (stretch) | -63.09 | -62.1 | -60.2 | dBc | extracted palwell_gm, other blocks schematic | met (stretch) |
+| well_bias_hot_low_supply | at least 0 | 294.5 | 314.2 | 337.5 | mV | extracted palwell_gm, other blocks schematic | pass |
+| linear_range_mismatch | at least 150 | 162.8 |  | 227.8 | mV | extracted palwell_gm, other blocks schematic | pass |
+| servo_range | 0.6 to 1.4 | 0.855 | 0.902 | 0.997 | V | extracted palwell_gm, other blocks schematic | pass |
+| pair_spacing | 1.2 to 1.5 | 1.367 | 1.377 | 1.378 |  | extracted palwell_gm, other blocks schematic | pass |
+| pair_spacing_spread | at most 10 | 2.945 | 3.059 | 3.466 | % | extracted palwell_gm, other blocks schematic | pass |
+| trim_low_end | 0.734 to 0.766 | 0.7423 | 0.7427 | 0.7435 |  | extracted palwell_gm, other blocks schematic | pass |
+| trim_high_end | 1.234 to 1.266 | 1.24 | 1.242 | 1.242 |  | extracted palwell_gm, other blocks schematic | pass |
+| trim_weights | at most 10 | 0.0891 | 0.0891 | 0.1253 | % | extracted palwell_gm, other blocks schematic | pass |
+| trim_monotonic | at least 0.5 | 0.9937 | 0.9938 | 0.9982 |  | extracted palwell_gm, other blocks schematic | pass |
+| trim_ratio | at most 2 | 0.2227 | 0.5536 | 0.7398 | % | extracted palwell_gm, other blocks schematic | pass |
+| rhigh_noise | at least 5 | 9.779 | 11.1 | 12.21 | uV | extracted palwell_gm, other blocks schematic | pass |
+| model_offset_spread | at most 10 | 0.73 | 0.83 | 1 | % | model fitted to extracted palwell_gm | pass |
+| model_spacing | 1.2 to 1.5 | 1.282 | 1.308 | 1.313 |  | model fitted to extracted palwell_gm | pass |
+| linear_range | at least 150 | 193.3 | 206.8 | 228.6 | mV | extracted palwell_gm alone | pass |
+| latchup_tie_distance | at most 20 | 4.6 | 4.6 | 4.6 | um | drawn layout | pass |
 | wide_line_space | at least 1 | 1.25 | 1.25 | 1.25 |  | drawn layout | pass |
+| pair_separation_spread | at most 0.1 | 0 | 0 | 0 | um | drawn layout | pass |
 <!-- rows: end -->
 
 The trim bench chose code 18 at typical, 26 at slow_cold and 11 at fast_hot. The rejection rows hold after
@@ -211,8 +212,8 @@ it gives agrees with the transistors within 3 %.
 
 The `power` row is judged at typical only, as the specification states power there. The other two corners
 are given for supply planning. Power is highest at fast_hot, where the PTAT bias is 14 % above its 27 C value
-and the supply is 3.6 V. The row table's 4.65 uW comes from the earlier run on 1beb813, before the pair,
-replica and tail sizes changed.
+and the supply is 3.6 V. The row table's 4.765 uW, from the CI run on 1eac1fa, is the same run at typical as
+the record's 4.77 uW.
 
 The tones run powers up with IBIAS 200 us after VDD and then applies tones of 50 mV amplitude at 1, 20 and
 100 kHz together. Each rejection is the gain at 1 kHz over the gain at the higher tone, both taken over the
@@ -267,13 +268,13 @@ Each pair steers its tail current between the two drains as tanh((V+ - V- - d)/w
 come from the well difference of each pair. The pairs bench takes the five pairs of one transconductor apart
 on the real bias, ladder and servo. It gives a single pair's transfer width w (the tail current over twice
 the steepest slope) and the mean gap between neighbouring balance points. These figures come from the CI run
-on 1beb813 above, with palwell_gm extracted.
+on 1eac1fa above, with palwell_gm extracted.
 
 | Corner | w | Spacing | Spacing / w | Spread |
 |---|---|---|---|---|
-| typical | 86.0 mV | 115.3 mV | 1.340 | 3.0 % |
-| slow_cold | 79.3 mV | 106.2 mV | 1.339 | 2.8 % |
-| fast_hot | 97.4 mV | 130.0 mV | 1.335 | 3.2 % |
+| typical | 89.8 mV | 123.7 mV | 1.377 | 3.1 % |
+| slow_cold | 82.7 mV | 114.0 mV | 1.378 | 2.9 % |
+| fast_hot | 101.7 mV | 139.1 mV | 1.367 | 3.5 % |
 
 ### Behavioural model
 
@@ -301,21 +302,22 @@ The model then runs the behavioural filter at code 16 beside the transistor filt
 
 | Figure (VBT transconductor) | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| w | 88.0 mV | 80.9 mV | 100.4 mV |
-| offsets d_1 to d_5 | -221, -108, 5, 119, 235 mV | -204, -100, 4, 109, 216 mV | -249, -121, 7, 136, 267 mV |
-| I_k | 8.9 to 9.7 nA | 8.0 to 8.7 nA | 10.3 to 11.3 nA |
-| fitted spacing / w | 1.296 | 1.297 | 1.284 |
-| departure from even spacing | 0.89 % | 0.78 % | 1.05 % |
-| cgw, cin, cdiff | 116, 8.3, 14.6 fF | 117, 8.3, 13.4 fF | 115, 8.3, 15.6 fF |
-| cout, go | 34.7 fF, 185 pS | 34.9 fF, 177 pS | 34.5 fF, 196 pS |
-| fmirror (VBT, VBQ) | 187, 121 kHz | 184, 118 kHz | 190, 123 kHz |
-| c1 | 5.055 pF | 5.551 pF | 4.560 pF |
-| corner, model and transistors | 4865 and 4835 Hz | 4359 and 4335 Hz | 5480 and 5444 Hz |
-| corner_error_pct | 0.63 % | 0.56 % | 0.67 % |
+| w | 93.1 mV | 85.4 mV | 107.3 mV |
+| offsets d_1 to d_5 | -236, -114, 6, 128, 252 mV | -218, -106, 5, 117, 231 mV | -265, -127, 8, 146, 286 mV |
+| I_k | 9.6 to 10.7 nA | 8.6 to 9.6 nA | 11.1 to 12.7 nA |
+| fitted spacing / w | 1.308 | 1.313 | 1.282 |
+| departure from even spacing | 0.83 % | 0.73 % | 1.00 % |
+| cgw, cin, cdiff | 146, 19.1, 10.2 fF | 145, 19.1, 9.7 fF | 146, 19.1, 11.0 fF |
+| cout, go | 33.3 fF, 197 pS | 33.5 fF, 188 pS | 33.1 fF, 210 pS |
+| fmirror (VBT, VBQ) | 155, 97 kHz | 151, 94 kHz | 159, 100 kHz |
+| c1 | 5.054 pF | 5.551 pF | 4.560 pF |
+| corner, model and transistors | 4907 and 4869 Hz | 4383 and 4353 Hz | 5547 and 5505 Hz |
+| corner_error_pct | 0.78 % | 0.68 % | 0.76 % |
 
-The fit takes one width for all five pairs over the whole sweep, and that width is 2 to 3 % above the pairs
-bench's. At typical the model's gm at zero input is about 0.9 % above the transistors', the same size as the
-corner error (`doc/notes/model-gm-fit.md`).
+The fit takes one width for all five pairs over the whole sweep, and that width is 3 to 6 % above the pairs
+bench's. With the 1.5/6 um pairs of the note on the model's gm fit, the model's gm at zero input was about
+0.9 % above the transistors' at typical, the same size as the corner error (`doc/notes/model-gm-fit.md`); it
+was not measured again on the 2/10 um pairs.
 
 #### Model records against transistors
 
@@ -404,17 +406,18 @@ finer step. The model gives neither the shape nor the levels of the spectrum at 
 
 The response bench powers up twice at every corner: with IBIAS arriving 200 us after VDD, and with VDD and
 IBIAS ramped together over 1 ms. It prints `powerup_margin_mv`, the least reverse bias of any pair source or
-drain against its well, and of each follower drain, up to the start of the tones. In the CI run on 1beb813
-(palwell_gm extracted) it was -340
-and -239 mV at typical, -393 and -302 mV at slow_cold, and -266 and -148 mV at fast_hot, each time at the
-source of gm1's pair 2.
+drain against its well, and of each follower drain, up to the start of the tones. In the CI run on 1eac1fa
+(palwell_gm extracted) it was -299 and -202 mV at typical, -353 and -264 mV at slow_cold, and -222 and
+-109 mV at fast_hot, each time at the source of gm1's pair 2 against W2N.
 
 So a pair junction does go forward during power-up. It happens before the bias is up. With no ladder current
 the wells sit near ground, while the pair sources, whose tails are off, float up to 0.4 V through the tails'
 leakage and gate coupling. A pair source is fed only by its own tail, so the current through that junction
 can never exceed the tail current, about 10 nA at the mid code at typical and about 14 nA at most (code 31
-at fast_hot), which are the figures measured before the tails were raised by 11 %, scaled by that. Before the bias turns on it is the tail's leakage. In every run the margin turns positive as the
-bias comes up and stays positive to the end of power-up, and the well-bias rows hold it in operation.
+at fast_hot), which are the figures measured before the tails were raised by 11 %, scaled by that. Before
+the bias turns on it is the tail's leakage. In the runs on 1beb813 the margin turned positive as the bias
+came up and stayed positive to the end of power-up; this was not read again in the run on 1eac1fa. The
+well-bias rows hold the margin in operation.
 
 ## Layout
 
@@ -436,34 +439,36 @@ against it, while a well coupled to an input would move a back gate. DP and OUT 
 two columns 2 um apart at the right end, with a VSS column between them. The five source tracks lie between
 the tail joins and the row, clear of both rails.
 
-The figures below are from `signoff run signoff/palwell_gm.toml -j 2` on commit cfe410d (SIGNOFF PASS), with
-the couplings printed by the rules bench from that run's extracted netlist.
+The figures below are from the `signoff run signoff/palwell_gm.toml` of the CI run on 1eac1fa (SIGNOFF
+PASS), with the couplings printed by its rules bench from that run's extracted netlist, and the couplings to
+DP and of each source node from `layout/rules.py` on the same GDS and netlist.
 
 | Figure | Extracted | First drawing | Row |
 |---|---|---|---|
-| area from LVS | 3004 um2 | 2268 um2 | |
-| wiring capacitance from pex | 261.9 fF | 193.5 fF | |
-| separation of a pair's gate centres | 5.54 um, every pair | 5.04 to 45.36 um | |
+| area from LVS | 2748 um2 | 2268 um2 | |
+| wiring capacitance from pex | 253.4 fF | 193.5 fF | |
+| separation of a pair's gate centres | 5.04 um, every pair | 5.04 to 45.36 um | |
 | spread of the five separations | 0.000 um | 40.32 um | at most 0.1 um |
 | INP to OUT | 0.08 fF | 5.39 fF | |
-| INN to OUT | 0.93 fF | 1.17 fF | |
-| DP to OUT | 0.29 fF | 9.62 fF | |
-| largest source node to VDD | 0.38 fF (SM2) | 7.31 fF (SP2) | |
-| largest source node to VSS | 1.75 fF (SM2) | 1.34 fF (SP2) | |
+| INN to OUT | 0.69 fF | 1.17 fF | |
+| DP to OUT | 0.27 fF | 9.62 fF | |
+| largest source node to VDD | 0.35 fF (SM2) | 7.31 fF (SP2) | |
+| largest source node to VSS | 1.61 fF (SM2) | 1.34 fF (SP2) | |
 | LU.b distance | 4.6 um | 6.75 um | at most 20 um |
 | wide-line space over its rule | 1.25 | 1.25 | at least 1 |
 
-INN to OUT holds the wiring between each INN device's gate and its own drain, and INP to DP (1.13 fF) holds
-the same for the INP devices. To DP and OUT together, INP sees 1.22 fF and INN 1.25 fF. The source-to-VSS
-figure is mostly the track's capacitance to the substrate, which the extraction puts on VSS. The first
-drawing is that of commit 8fe49af, with its nested row, measured by the same signoff checks and by the new
-rules bench on its GDS and extracted netlist.
+INN to OUT holds the wiring between each INN device's gate and its own drain, and INP to DP (0.86 fF) holds
+the same for the INP devices. To DP and OUT together, INP sees 0.95 fF and INN 0.98 fF. The other source
+nodes have 0.09 to 0.12 fF to VDD. The source-to-VSS figure is mostly the track's capacitance to the
+substrate, which the extraction puts on VSS. The first drawing is that of commit 8fe49af, with its nested
+row and 2/8 um pairs, measured by the same signoff checks and by the rules bench on its GDS and extracted
+netlist. The rejection at 100 kHz, where a feedforward through this coupling would show first, is 42.4 to
+43.2 dB in the datasheet record above, 16 to 20 dB beyond the rejection at 20 kHz.
 
-The extracted linear range is 187.8 mV at typical and 175.7 mV at slow_cold
-(`signoff sim signoff/palwell_gm.toml gm_dc --corner NAME -j 2` on cfe410d), and 207.3 mV at fast_hot in the
-run above. The script also draws 2/8 um and 3/12 um single gates and 2 x 3/6 um and 2 x 2/8 um in series,
-each of which passed drc, lvs and pex in that configuration with only the constants and the schematic
-changed.
+The extracted linear range is 206.8 mV at typical, 193.3 mV at slow_cold and 228.6 mV at fast_hot in the CI
+run on 1eac1fa. Earlier drawings with 2.5/10 um pairs (commit cfe410d), 2/8 um and 3/12 um single gates and
+2 x 3/6 um and 2 x 2/8 um in series passed drc, lvs and pex in `signoff/palwell_gm.toml` with only the
+constants and the schematic changed.
 
 ## Plots
 
@@ -484,11 +489,11 @@ with palwell_gm extracted.
 
 ## Not met and not run
 
-- The stretch linear range of ±200 mV is missed. The best figure is 175.9 mV at slow_cold, after three
-  recorded attempts (`doc/notes/gm-tilt-common-mode.md`). The remaining tilt of gm comes from the servo
+- The stretch linear range of ±200 mV is missed at slow_cold. The best figure is 193.3 mV there, after the
+  recorded attempts (`doc/notes/gm-tilt-common-mode.md` and `doc/notes/linear-range-mismatch.md`). The remaining tilt of gm comes from the servo
   replica on OUTF. The stretch row gates nothing and is printed in every run.
-- The linear range in the mismatch run passes its own row by only 1.7 mV (151.7 mV in the worst of 30
-  samples).
+- The linear range in the mismatch run is 162.8 mV in the worst of 30 samples at slow_cold and 175.7 mV at
+  typical. Mismatch is not run at fast_hot, where the nominal range is widest.
 - During power-up a pair source-well junction goes forward before the bias is up, as described above. No
   row judges `powerup_margin_mv`.
 - The behavioural model's THD is over 3 dB from the transistors at 1.5 Vpp at every corner (up to 16.4 dB
@@ -503,8 +508,8 @@ with palwell_gm extracted.
   floor of the deck.
 - Only palwell_gm is drawn. The other blocks are schematics with estimated wire loads, and there is no
   layout of the whole filter.
-- Mismatch is run at the typical corner only, with 30 fixed-seed samples for the offset and linear-range
-  rows.
+- Mismatch runs use 30 fixed-seed samples: the offset row at typical, and the linear range at typical and
+  slow_cold.
 - No resistive output load was simulated.
 - The figures beyond the rows are at the mid code with no mismatch. The IBIAS pin was read at the nominal
   PTAT current only, so its voltage over a range of bias currents was not run.
