@@ -52,19 +52,6 @@ Written by `python3 doc/rows.py` from the clean-clone run of .ci/run on commit 1
 Least and greatest are taken over the corners that a row runs at, its own settings and its mismatch samples, and typical is the typical corner. Every figure is simulated on transistors, palwell_gm extracted and the other blocks schematic, except the model row. The datasheet gives every row.
 <!-- results: end -->
 
-## Status
-
-The last full check is one run of `.ci/run` with an empty HOME on a clean clone of commit 1eac1fa on
-2026-12-24, which took 20.2 min on 8 cores. `signoff run signoff/palwell.toml` ended in SIGNOFF PASS, with
-all 30 rows met at their corners and both planted circuit faults caught, and `signoff run
-signoff/palwell_gm.toml` ended in SIGNOFF PASS, with DRC, LVS, extraction, its 5 spec items and the layout
-fault. pytest passed 183 cases. The linear range in the worst of 30 mismatch samples is 162.8 mV at slow_cold
-and the model's corner agrees with the transistors within 0.68 to 0.78 %.
-
-One stretch row is missed: the linear range of ±200 mV, whose best figure is 193.3 mV at slow_cold after the
-recorded attempts. It is the only entry of `signoff/pending`. The datasheet lists what else is not met or not
-run.
-
 ## Use
 
 ```
@@ -77,6 +64,19 @@ Both set up their own Python environment in `build/` and build the GDS. `make gd
 tables in `sizing/tables/`, and `make plots` remakes the plots in `doc/`. `python3 doc/rows.py RUN` rewrites
 the datasheet's row table and the README's results from the reports that `make test` leaves in
 `build/signoff/`.
+
+## Status
+
+The last full check is one run of `.ci/run` with an empty HOME on a clean clone of commit 1eac1fa on
+2026-12-24, which took 20.2 min on 8 cores. `signoff run signoff/palwell.toml` ended in SIGNOFF PASS, with
+all 30 rows met at their corners and both planted circuit faults caught, and `signoff run
+signoff/palwell_gm.toml` ended in SIGNOFF PASS, with DRC, LVS, extraction, its 5 spec items and the layout
+fault. pytest passed 183 cases. The linear range in the worst of 30 mismatch samples is 162.8 mV at slow_cold
+and the model's corner agrees with the transistors within 0.68 to 0.78 %.
+
+One stretch row is missed: the linear range of ±200 mV, whose best figure is 193.3 mV at slow_cold after the
+recorded attempts. It is the only entry of `signoff/pending`. The datasheet lists what else is not met or not
+run.
 
 ## Behavioural model
 
