@@ -97,19 +97,6 @@ def swing_edges(vin, vout, centre=SWING_CENTRE_V, band=SWING_BAND):
     return np.interp(low, vin, vout), np.interp(high, vin, vout), reference
 
 
-def pair_margin(table):
-    """Least well-minus-source voltage of any pair device at each point of a table."""
-    margins = []
-    for key, source in table.items():
-        name = key.strip("v()").split(".")
-        if len(name) < 2 or name[-1] not in measure.PAIR_WELLS:
-            continue
-        margins += [measure.column(table, well) - source for well in measure.PAIR_WELLS[name[-1]]]
-    if not margins:
-        raise MeasureError("the table holds no pair source")
-    return np.min(margins, axis=0)
-
-
 def input_range(vin, vout, spacing, margin, centre=SWING_CENTRE_V, band=SWING_BAND):
     """Lowest and highest VIN, with what ends each side, of the unbroken range about centre in which the gain
     and the tap spacing stay within band of their values at centre and every pair junction is reverse-biased.
@@ -159,7 +146,7 @@ def main(argv):
         table = measure.read_table(argv[2])
         spacing = measure.column(table, "w1p") - measure.column(table, "w1n")
         vin, vout, spacing, margin = rising_sweep(measure.column(table, "vin"), measure.column(table, "vout"),
-                                                  spacing, pair_margin(table))
+                                                  spacing, measure.pair_margins(table))
         low, high, gain = swing_edges(vin, vout)
         (input_low, low_end), (input_high, high_end) = input_range(vin, vout, spacing, margin)
         print(f"swing_low_v = {low:.3f}")

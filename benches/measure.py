@@ -158,8 +158,8 @@ def rejection_db(time, source, output, low, high, periods):
 
 # WELLS
 
-def well_margin(table):
-    """Least well-minus-source voltage of any pair device, over every transconductor and sample."""
+def pair_margins(table):
+    """Least well-minus-source voltage of any pair device at each point of a table."""
     margins = []
     for key in table:
         name = key.strip("v()").split(".")
@@ -167,10 +167,15 @@ def well_margin(table):
             continue
         source = table[key]
         for well in PAIR_WELLS[name[-1]]:
-            margins.append(np.min(column(table, well) - source))
+            margins.append(column(table, well) - source)
     if not margins:
         raise MeasureError("the table holds no pair source")
-    return min(margins)
+    return np.min(margins, axis=0)
+
+
+def well_margin(table):
+    """Least well-minus-source voltage of any pair device, over every transconductor and sample."""
+    return np.min(pair_margins(table))
 
 
 # transconductor instances and the node that each one drives

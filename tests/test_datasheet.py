@@ -244,15 +244,15 @@ def test_input_range_refuses_a_short_or_falling_sweep_and_a_centre_out_of_range(
 
 def test_pair_margin_takes_the_lower_well_at_each_point_in_either_order():
     table = measure.read_table(CASES / "wells.dat")
-    margin = datasheet.pair_margin(table)
+    margin = measure.pair_margins(table)
     assert np.min(margin) == pytest.approx(measure.well_margin(table))
     assert len(margin) == len(table["time"])
     wells = {"v(w2p)": np.array([2.6, 2.6]), "v(w2n)": np.array([2.0, 2.0])}
     sources = {"v(xgm1.sp2)": np.array([1.8, 1.9]), "v(xgm2.sm2)": np.array([1.95, 1.7])}
-    assert list(datasheet.pair_margin(wells | sources)) == pytest.approx([0.05, 0.1])
-    assert list(datasheet.pair_margin(dict(reversed(list((wells | sources).items()))))) == pytest.approx([0.05, 0.1])
+    assert list(measure.pair_margins(wells | sources)) == pytest.approx([0.05, 0.1])
+    assert list(measure.pair_margins(dict(reversed(list((wells | sources).items()))))) == pytest.approx([0.05, 0.1])
     with pytest.raises(MeasureError):
-        datasheet.pair_margin({"time": table["time"], "v(xdut.w2p)": table["v(xdut.w2p)"]})
+        measure.pair_margins({"time": table["time"], "v(xdut.w2p)": table["v(xdut.w2p)"]})
 
 
 # TONES
