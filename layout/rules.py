@@ -1,5 +1,4 @@
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -9,6 +8,9 @@ import numpy as np
 from kit import ACTIV, METALS, NWELL, PSD, TEXT, WIDE_RULES
 from nets import LayoutError, separation_figures
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import fit  # noqa: E402
+
 # Gaps are searched up to WINDOW times the rule, so every ratio saturates at WINDOW. A wide line without
 # a neighbour in its window counts as WINDOW, which reads "at least WINDOW".
 WINDOW = 3.0
@@ -16,7 +18,6 @@ TOLERANCE = 0.001  # LU.b distance, um
 SNAP = 1e-6  # coordinate round-off, um
 
 LABEL_LAYERS = {layer for layer, _ in METALS.values()}
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 
 
 def points_of(polygon):
@@ -240,10 +241,10 @@ def check_ports(cell, ports):
 
 
 def spice_number(text):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*", text.lower())
-    if not match:
-        raise LayoutError(f"unreadable value {text}")
-    return float(match[1]) * SCALE.get(match[2], 1.0)
+    try:
+        return fit.spice_number(text)
+    except fit.FitError as error:
+        raise LayoutError(str(error)) from None
 
 
 def capacitances(lines):
