@@ -67,12 +67,13 @@ the datasheet's row table and the README's results from the reports that `make t
 
 ## Status
 
-The last full check is one run of `.ci/run` with an empty HOME on a clean clone of commit 1eac1fa on
-2026-12-24, which took 20.2 min on 8 cores. `signoff run signoff/palwell.toml` ended in SIGNOFF PASS, with
+The last full check is one run of `.ci/run` with an empty HOME on a clean clone of commit 40e041f on
+2026-12-24, which took 19.9 min on 8 cores. `signoff run signoff/palwell.toml` ended in SIGNOFF PASS, with
 all 30 rows met at their corners and both planted circuit faults caught, and `signoff run
 signoff/palwell_gm.toml` ended in SIGNOFF PASS, with DRC, LVS, extraction, its 5 spec items and the layout
-fault. pytest passed 183 cases. The linear range in the worst of 30 mismatch samples is 162.8 mV at slow_cold
-and the model's corner agrees with the transistors within 0.68 to 0.78 %.
+fault. pytest passed 183 cases. Its row figures equal those of the run on 1eac1fa (20.2 min) that the
+results table names. The commits between merge two duplicated measurement helpers and change the docs.
+The linear range in the worst of 30 mismatch samples is 162.8 mV at slow_cold, and the model's corner agrees with the transistors within 0.68 to 0.78 %.
 
 One stretch row is missed: the linear range of ±200 mV, whose best figure is 193.3 mV at slow_cold after the
 recorded attempts. It is the only entry of `signoff/pending`. The datasheet lists what else is not met or not
@@ -114,9 +115,9 @@ commit and run folders:
   lies more than 3 dB (3 % for a corner frequency) from the transistors or was not checked. `RECORD_RUNS`
   sets the folder of their runs, and `REUSE=--reuse` keeps the runs already there.
 - `make datasheet-figures` runs the startup, swing, tones, psrr, gain, power, offset and ibias benches of
-  `benches/datasheet.toml` at the three corners (commit bccd666): the figures a user looks for beyond the
-  rows, such as power and the follower's shift at every corner, the passband gain, the rejection at 20 and
-  100 kHz, the input range and the IBIAS pin's compliance.
+  `benches/datasheet.toml` at the three corners (commit bccd666, palwell_gm extracted, the other blocks
+  schematic): the figures a user looks for beyond the rows, such as power and the follower's shift at every
+  corner, the passband gain, the rejection at 20 and 100 kHz, the input range and the IBIAS pin's compliance.
 
 The design review and its coverage are in `doc/design_review.rst`, and each design failure met so far has a
 note in `doc/notes/`.

@@ -118,7 +118,8 @@ wcs) and fast_hot (ff, 3.6 V, 70 C, bcs). Rows with their own settings add 3.0 V
 ## Specification rows
 
 Every figure in the table comes from one run of `.ci/run` with an empty HOME on a clean clone of commit
-1eac1fa on 2026-12-24, which took 20.2 min on 8 cores. `signoff run` ended in SIGNOFF PASS on both configurations:
+1eac1fa on 2026-12-24, which took 20.2 min on 8 cores. A second clean-clone run, on 40e041f, gave the same
+table. `signoff run` ended in SIGNOFF PASS on both configurations:
 `signoff/palwell.toml` (the filter, 30 of 30 rows, both planted circuit faults caught) and
 `signoff/palwell_gm.toml` (the drawn core alone, with DRC, LVS and extraction). Every bench of the filter
 simulates palwell_gm from its extracted layout and the other blocks from their schematics with estimated
