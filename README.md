@@ -73,7 +73,8 @@ all 30 rows met at their corners and both planted circuit faults caught, and `si
 signoff/palwell_gm.toml` ended in SIGNOFF PASS, with DRC, LVS, extraction, its 5 spec items and the layout
 fault. pytest passed 183 cases. Its row figures equal those of the run on 1eac1fa (20.2 min) that the
 results table names. The commits between merge two duplicated measurement helpers and change the docs.
-The linear range in the worst of 30 mismatch samples is 162.8 mV at slow_cold, and the model's corner agrees with the transistors within 0.68 to 0.78 %.
+The linear range in the worst of 30 mismatch samples is 162.8 mV at slow_cold, and the model's
+corner agrees with the transistors within 0.68 to 0.78 %.
 
 One stretch row is missed: the linear range of ±200 mV, whose best figure is 193.3 mV at slow_cold after the
 recorded attempts. It is the only entry of `signoff/pending`. The datasheet lists what else is not met or not
