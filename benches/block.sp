@@ -4,10 +4,15 @@
 .include ../cells/palwell_ladder.spice
 .include ../cells/palwell_servo.spice
 
-* BIAS AND TRIM PINS
-BIB  vdd ibias I={100n*(temper+273.15)/300.15}
-RIB  ibias 0 1G
+* BIAS, TRIM AND PD PINS
+* 100 nA PTAT through a cascoded pMOS mirror from VDD, as in the filter's host
+BIB  ibd 0 I={100n*(temper+273.15)/300.15}*tanh(v(ibd)/50m)
+XMDA ibc ibc vdd vdd sg13_hv_pmos w=20u l=10u ng=4
+XMDB ibd ibd ibc vdd sg13_hv_pmos w=20u l=10u ng=4
+XMOA ibo ibc vdd vdd sg13_hv_pmos w=20u l=10u ng=4
+XMOB ibias ibd ibo vdd sg13_hv_pmos w=20u l=10u ng=4
 VDD  vdd 0 {vdd}
+VPD  pd 0 0
 .param bit4=1 bit3=0 bit2=0 bit1=0 bit0=0
 ET4  tp4 0 vdd 0 {bit4}
 ET3  tp3 0 vdd 0 {bit3}
@@ -21,9 +26,9 @@ RT1  tp1 trim1 1k
 RT0  tp0 trim0 1k
 
 * BLOCKS
-xbias   ibias vbn vbf vdd 0 palwell_bias
-xtrim   vbn trim4 trim3 trim2 trim1 trim0 vbt vbq vdd 0 palwell_trim
-xladder inp inn vbn vlg w2p w1p w0 w1n w2n vbf vdd 0 palwell_ladder
+xbias   ibias pd vbn vbf en vdd 0 palwell_bias
+xtrim   vbn en trim4 trim3 trim2 trim1 trim0 vbt vbq vdd 0 palwell_trim
+xladder inp inn vbn vlg en w2p w1p w0 w1n w2n vbf vdd 0 palwell_ladder
 xservo  inn w1p w1n vlg vbt vdd 0 palwell_servo
 
 * SOLVER HINT

@@ -50,7 +50,7 @@ def block_deck(capacitors):
     # OUTPUT FOLLOWER
     # on INN as on OUTF in the filter, so that its gate counts among the node loads; it stays out of
     # block.sp because new devices there would change the mismatch draws of the gm_dc samples
-    lines += ["xfollow inn fout vbf vdd 0 palwell_follower", "CF fout 0 2p"]
+    lines += ["xfollow inn fout vbf pd vdd 0 palwell_follower", "CF fout 0 2p"]
 
     # DEVICES UNDER TEST
     # zero-volt sources on each input pin read its current

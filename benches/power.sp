@@ -6,5 +6,5 @@ IPT  0 ptat 1
 VSRC vsrc 0 0.9
 
 .tran 1u 1m
-.meas tran power_uw avg par('-v(vdd)*i(VDD)*1e6') from=0.5m to=1m
+.meas tran power_uw avg par('v(vdd)*(i(VIP)+i(VIB))*1e6') from=0.5m to=1m
 .end

@@ -1,12 +1,12 @@
 * palwell
-.subckt palwell VIN VOUT IBIAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS
+.subckt palwell VIN VOUT IBIAS PD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS
 
 * BIAS AND TRIM
-xbias   IBIAS VBN VBF VDD VSS palwell_bias
-xtrim   VBN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VBT VBQ VDD VSS palwell_trim
+xbias   IBIAS PD VBN VBF EN VDD VSS palwell_bias
+xtrim   VBN EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VBT VBQ VDD VSS palwell_trim
 
 * WELL BIAS
-xladder V1 OUTF VBN VLG W2P W1P W0 W1N W2N VBF VDD VSS palwell_ladder
+xladder V1 OUTF VBN VLG EN W2P W1P W0 W1N W2N VBF VDD VSS palwell_ladder
 xservo  OUTF W1P W1N VLG VBT VDD VSS palwell_servo
 
 * BIQUAD
@@ -18,7 +18,7 @@ xc1     V1   VSS cap_cmim w=57.7u l=57.7u
 xc2     OUTF VSS cap_cmim w=57.7u l=57.7u
 
 * OUTPUT
-xfollow OUTF VOUT VBF VDD VSS palwell_follower
+xfollow OUTF VOUT VBF PD VDD VSS palwell_follower
 
 * WIRES
 * signal and bias routes, and on each tap the NWell-to-substrate junctions of the wells it feeds (16 fF a pair well)

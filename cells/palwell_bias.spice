@@ -1,20 +1,45 @@
 * palwell_bias
-.subckt palwell_bias IBIAS VBN VBF VDD VSS
+.subckt palwell_bias IBIAS PD VBN VBF EN VDD VSS
+
+* PD INVERTER
+* the pin drives these two gates only
+XIP   PDB PD VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1
+XIN   PDB PD VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
 
 * IBIAS DIODE
 * 55 fingers of 0.5/10 um: 1.8 nA a finger at IC 0.2, the finger that every VBN copy repeats
 XNB   VBN VBN VSS VSS sg13_hv_nmos w=27.5u l=10u ng=55
 * 2 kOhm between the pin and the diode, so the pin's routing and protection sit off the VBN gate line
-XRB   IBIAS VBN VSS rppd w=0.5u l=4u
+XRB   IBIAS PI VSS rppd w=0.5u l=4u
+* series switch: in power-down the pin is opened, not sunk, so the outside source runs into its compliance
+XSB   PI PDB VBN VSS sg13_hv_nmos w=2u l=0.5u ng=1
+XPDN  VBN PD VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
 
 * FOLLOWER LINE
 * equal copy of IBIAS into a 2 x 1/10 um pMOS diode at IC 20; the followers repeat its segment
 XNF   VBF  VBN VSS VSS sg13_hv_nmos w=27.5u l=10u ng=55
 XPFA  VBF  VBF PF  VDD sg13_hv_pmos w=1u l=10u ng=1
 XPFB  PF   VBF VDD VDD sg13_hv_pmos w=1u l=10u ng=1
+XPUF  VBF  PDB VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
+
+* BIAS DETECTOR
+* DET is coupled up with VDD at power-up and held at VDD in power-down, and only current from a VBN copy can
+* discharge it, so EN stays low, holding the tails off and the wells at VDD, until IBIAS flows into the diode
+XCD   VDD DET cap_cmim w=8.2u l=8.2u
+XPUD  DET PDB VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
+* 10 fingers: 18 nA takes DET down in about 10 us; no current flows once DET is low
+XDN   DET VBN VSS VSS sg13_hv_nmos w=5u l=10u ng=10
+XI1P  DETB DET VDD VDD sg13_hv_pmos w=1u l=2u ng=1
+XI1N  DETB DET VSS VSS sg13_hv_nmos w=1u l=2u ng=1
+XI2P  DETC DETB VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
+XI2N  DETC DETB VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
+XI3P  EN DETC VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
+XI3N  EN DETC VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
 
 * WIRES
 CWIB  IBIAS VSS 20f
 CWVBN VBN VSS 30f
 CWVBF VBF VSS 20f
+CWPD  PDB VSS 20f
+CWEN  EN  VSS 20f
 .ends palwell_bias
