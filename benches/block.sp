@@ -6,7 +6,7 @@
 
 * BIAS, TRIM AND PD PINS
 * 100 nA PTAT through a cascoded pMOS mirror from VDD, as in the filter's host
-BIB  ibd 0 I={100n*(temper+273.15)/300.15}*tanh(v(ibd)/50m)
+BIB  ibd 0 I={100n*(temper+273.15)/300.15}*tanh(v(ibd)/0.2)
 XMDA ibc ibc vdd vdd sg13_hv_pmos w=20u l=10u ng=4
 XMDB ibd ibd ibc vdd sg13_hv_pmos w=20u l=10u ng=4
 XMOA ibo ibc vdd vdd sg13_hv_pmos w=20u l=10u ng=4

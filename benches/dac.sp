@@ -3,7 +3,8 @@
 * HOST
 IPT  0 ptat 1
 RPT  ptat 0 1 tc1=3.3317e-3
-BIB  ibd 0 I=100n*v(ptat)*tanh(v(ibd)/50m)
+BIB  ibd 0 I=100n*v(ptat)*tanh(v(ibd)/0.2)
+CIBD ibd 0 1p
 XMDA ibc ibc vdd vdd sg13_hv_pmos w=20u l=10u ng=4
 XMDB ibd ibd ibc vdd sg13_hv_pmos w=20u l=10u ng=4
 XMOA ibo ibc vdd vdd sg13_hv_pmos w=20u l=10u ng=4

@@ -206,12 +206,12 @@ def junctions(table):
     return rows
 
 
-def least_reverse_bias(table, until):
-    """Least well-minus-terminal voltage of any junction up to time until, with the junction's name."""
+def least_reverse_bias(table, until, since=-math.inf):
+    """Least well-minus-terminal voltage of any junction from time since up to time until, with its name."""
     time = column(table, "time")
-    window = time <= until
+    window = (time >= since) & (time <= until)
     if np.count_nonzero(window) < 2:
-        raise MeasureError(f"fewer than two points before {until:.3g} s")
+        raise MeasureError(f"fewer than two points between {since:.3g} and {until:.3g} s")
     return min((np.min((well - terminal)[window]), name) for name, well, terminal in junctions(table))
 
 
@@ -318,6 +318,72 @@ def dac_figures(codes, tail, quarter_tail, ratio=5 / 12):
     }
 
 
+# MODES
+
+def fitted_tone(time, signal, frequency, start, end):
+    """Offset and sine and cosine amplitudes of one tone fitted by least squares to the record on [start, end]."""
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    window = (time >= start) & (time <= end)
+    if end <= start or np.count_nonzero(window) < 20 or (end - start) * frequency < 0.49:
+        raise MeasureError(f"the fit window {start:.4g} to {end:.4g} s holds too little of {frequency:.4g} Hz")
+    phase = 2 * np.pi * frequency * time[window]
+    basis = np.vstack([np.ones(len(phase)), np.sin(phase), np.cos(phase)]).T
+    return np.linalg.lstsq(basis, signal[window], rcond=None)[0]
+
+
+def settle_time(time, signal, start, end, frequency, window, tolerance, relative=False):
+    """Time from start until the signal last lies more than tolerance from the tone that it settles to.
+
+    The settled tone is fitted over the last window seconds before end. With relative, the tolerance is a
+    share of the fitted amplitude. A signal that never leaves the tolerance after start gives zero.
+    """
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    if not time[0] <= start < end <= time[-1] * (1 + 1e-9):
+        raise MeasureError(f"the record {time[0]:.4g} to {time[-1]:.4g} s does not hold {start:.4g} to {end:.4g} s")
+    offset, sine, cosine = fitted_tone(time, signal, frequency, end - window, end)
+    amplitude = math.hypot(sine, cosine)
+    if relative:
+        if amplitude < 1e-6:
+            raise MeasureError(f"the settled tone has no amplitude ({amplitude:.3g} V)")
+        tolerance *= amplitude
+    phase = 2 * np.pi * frequency * time
+    error = np.abs(signal - (offset + sine * np.sin(phase) + cosine * np.cos(phase)))
+    outside = np.nonzero((time >= start) & (time <= end) & (error > tolerance))[0]
+    return time[outside[-1]] - start if len(outside) else 0.0
+
+
+def crossing_time(time, signal, level, after=-math.inf):
+    """First time after the given one at which the signal reaches level, interpolated."""
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    above = np.nonzero((signal >= level) & (time > after))[0]
+    if not len(above):
+        raise MeasureError(f"the signal never reaches {level:.4g} after {after:.4g} s")
+    index = above[0]
+    if index == 0:
+        return time[0]
+    share = (level - signal[index - 1]) / (signal[index] - signal[index - 1])
+    return time[index - 1] + share * (time[index] - time[index - 1])
+
+
+def least_pair_margin(table, start, end=math.inf):
+    """Least well-minus-source voltage of any pair device between start and end."""
+    time = column(table, "time")
+    window = (time >= start) & (time <= end)
+    if np.count_nonzero(window) < 2:
+        raise MeasureError(f"fewer than two points between {start:.4g} and {end:.4g} s")
+    return np.min(pair_margins(table)[window])
+
+
+def supply_current(table, start):
+    """Largest current drawn from the supply pin and the IBIAS pin together, from start on."""
+    time = column(table, "time")
+    current = column(table, "vip#branch") + column(table, "vib#branch")
+    window = time >= start
+    if np.count_nonzero(window) < 2:
+        raise MeasureError(f"fewer than two points after {start:.4g} s")
+    return np.max(current[window])
+
+
 # NGSPICE
 
 NGSPICE_FAILURE = re.compile(r"(?im)^\s*(error|fatal).*$|^.*timestep too small.*$|^.*simulation\(s\) aborted.*$")
@@ -337,6 +403,14 @@ def run_ngspice(folder, name, text, env=None):
 
 
 # COMMAND LINE
+
+# mode benches: the test tone, the window over which its settled form is fitted, the supply at which the
+# power-up margin starts to count, the time allowed to settle into power-down and after a release
+TONE_HZ = 1e3
+SETTLED_WINDOW = 0.5e-3
+POWERUP_VDD = 3.0
+POWERDOWN_SETTLE = 0.2e-3
+MARGIN_DELAY = 100e-6
 
 def main(argv):
     if len(argv) < 3:
@@ -360,7 +434,7 @@ def main(argv):
             run = read_table(path)
             time = column(run, "time")
             print(f"rejection_db = {rejection_db(time, column(run, 'vin'), column(run, 'vout'), 1e3, 20e3, 2):.2f}")
-            margin, name = least_reverse_bias(run, start)
+            margin, name = least_reverse_bias(run, start, crossing_time(time, column(run, "vdd"), POWERUP_VDD))
             print(f"powerup_margin_mv = {margin * 1e3:.1f}")
             print(f"measure.py: least reverse bias in {Path(path).name} at {name}", file=sys.stderr)
     elif kind == "step":
@@ -383,6 +457,39 @@ def main(argv):
         figures = dac_figures(column(table, "code"), column(table, "itail"), column(table, "iquarter"))
         for name, value in figures.items():
             print(f"{name} = {value:.4f}")
+    elif kind == "powerdown":
+        # TABLE [TABLE ...], PD high from the start, one table for each starting level of V1 and OUTF
+        for path in argv[2:]:
+            run = read_table(path)
+            print(f"standby_na = {supply_current(run, POWERDOWN_SETTLE) * 1e9:.3f}")
+            print(f"well_margin_mv = {least_pair_margin(run, POWERDOWN_SETTLE) * 1e3:.1f}")
+    elif kind == "wakeup":
+        # WAKE_TABLE POWERUP_TABLE [POWERUP_TABLE ...]
+        wake = table
+        time = column(wake, "time")
+        share = column(wake, "pd") / column(wake, "vdd")
+        fall = crossing_time(time, -share, -0.5, after=crossing_time(time, share, 0.5))
+        print(f"wake_us = {settle_time(time, column(wake, 'vout'), fall, time[-1], TONE_HZ, SETTLED_WINDOW, 0.01, relative=True) * 1e6:.1f}")
+        print(f"wake_margin_mv = {least_pair_margin(wake, fall) * 1e3:.1f}")
+        for path in argv[3:]:
+            run = read_table(path)
+            start = crossing_time(column(run, "time"), column(run, "vdd"), POWERUP_VDD)
+            print(f"powerup_margin_mv = {least_pair_margin(run, start) * 1e3:.1f}")
+    elif kind == "overload":
+        # TABLE RELEASE END [RELEASE END ...]: each release is judged up to its end
+        time = column(table, "time")
+        spans = [float(word) for word in argv[3:]]
+        if len(spans) < 2 or len(spans) % 2 or spans != sorted(spans):
+            raise MeasureError("give each release and the end of its tone, in order")
+        ladder, spacing = column(table, "ladder_current"), column(table, "w1p") - column(table, "w1n")
+        for release, end in zip(spans[::2], spans[1::2]):
+            after = (time >= release) & (time <= end)
+            print(f"recovery_us = {settle_time(time, column(table, 'vout'), release, end, TONE_HZ, SETTLED_WINDOW, 1e-3) * 1e6:.1f}")
+            print(f"well_margin_mv = {least_pair_margin(table, release + MARGIN_DELAY, end) * 1e3:.1f}")
+            print(f"peak_ladder_na = {np.max(ladder[after]) * 1e9:.1f}")
+            print(f"peak_spacing_mv = {np.max(spacing[after]) * 1e3:.1f}")
+            settled = (time >= end - SETTLED_WINDOW) & (time <= end)
+            print(f"settled_spacing_mv = {np.mean(spacing[settled]) * 1e3:.1f}")
     else:
         raise MeasureError(f"unknown figure kind {kind}")
 

@@ -43,19 +43,23 @@ XNLD  NLC  VLG NCAP VSS sg13_hv_nmos w=0.5u l=10u ng=1
 * correction cap: a VBN copy of 72 fingers, 1.3 IBIAS, in triode at the 0.25 to 1.04 IBIAS that the corners
 * need; it bounds the ladder when the servo winds up, and opens the branch in power-down with VBN at VSS
 XNCP  NCAP VBN VSS VSS sg13_hv_nmos w=36u l=10u ng=72
-* anti-windup: once the cap holds and NCAP climbs to a threshold, VLG is pulled down, so it can not wind up
-* far past the cap
-XNAW  VLG NCAP VSS VSS sg13_hv_nmos w=1u l=2u ng=1
 
 * OVERLOAD CLAMP
 * XSD conducts once W2P rises past TOPG by its threshold, that is once XPO has left saturation and the string
-* is pressed against VDD; five times its current is then drawn from V1 and OUTF, so an input held at VDD parks
+* is pressed against VDD; ten times its current is then drawn from V1 and OUTF, so an input held at VDD parks
 * them near the top of the input range with the spacing still standing, and they slew back sooner.
-* Its well on VDD raises the threshold, so it stays off at the widest normal span (ss, 3.0 V)
-XSD   SD  TOPG W2P VDD sg13_hv_pmos w=2u l=10u ng=1
+* Its well on VDD raises the threshold
+XSD   SD  TOPG W2P VDD sg13_hv_pmos w=4u l=10u ng=1
 XSDD  SD  SD  VSS VSS sg13_hv_nmos w=0.5u l=10u ng=1
-XSCA  INA SD  VSS VSS sg13_hv_nmos w=2.5u l=10u ng=5
-XSCB  INB SD  VSS VSS sg13_hv_nmos w=2.5u l=10u ng=5
+* two VBN fingers take the first 3.6 nA, so the clamp stays off at the widest normal span, where W2P comes
+* within 150 mV of VDD at 300 mVpp (ss, 70 C, 3.0 V)
+XSDO  SD  VBN VSS VSS sg13_hv_nmos w=1u l=10u ng=2
+* SD held at VSS while EN is low, when the pull-up puts W2P at VDD and XSD would otherwise conduct
+XSEP  ENB EN  VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
+XSEN  ENB EN  VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
+XSDH  SD  ENB VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
+XSCA  INA SD  VSS VSS sg13_hv_nmos w=5u l=10u ng=10
+XSCB  INB SD  VSS VSS sg13_hv_nmos w=5u l=10u ng=10
 
 * WIRES
 CWFA  FA   VSS 10f

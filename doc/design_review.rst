@@ -8,7 +8,10 @@ circuit. The repair of C1 and C2 changed the ladder foot and top, and that revis
 reviewer who had only the specification and the plan, with hand calculation and small ngspice decks of its
 own. Its findings are L1 to L3. D1 to D12 come from a later review of the drawn core and the whole landed
 design, which read the netlists and the extracted core and ran short benches at the worst corner. D3, D4
-and D12 belong to the power-down and protection work and are still open. Each row names the failing case, how bad it was, what
+and D12 were closed by the power-down and protection work. Its plan was reviewed before any circuit
+existed (P1 to P4). The circuit departed from that plan in the bias detector, the correction branch and a
+new overload clamp, and a reviewer who had only the specification and the changed plan checked it by hand
+and with small ngspice decks of its own (P5 to P9). Each row names the failing case, how bad it was, what
 was changed, and the row or run of this project that now covers it. A row marked *pending* is covered by work
 that is not built yet and stands in ``signoff/pending``.
 
@@ -174,13 +177,16 @@ that is not built yet and stands in ``signoff/pending``.
      - VIN held at 3.0 V for 1.5 ms at slow_cold winds VLG up to 2.445 V. On release the spacing overshoots
        to 398 mV, VOUT takes 941 us to settle within 1 mV and a gm3 pair junction goes 113 mV forward.
      - serious
-     - Open. A cap on the servo's correction current and an overload bench come with the power-down work.
-     - open
+     - A cap on the correction current (P3) and a clamp that parks V1 and OUTF near the top of the input
+       range once the ladder top leaves saturation, so the spacing stays standing and the servo does not wind
+       up far. Attempts are in the note on overload recovery.
+     - ``overload_recovery`` (at most 500 us) and ``overload_well_bias`` at every corner; the overload bench
+       prints the peak ladder current and the spacing after each release.
    * - D4
      - A pair junction goes 266 to 393 mV forward at every power-up before the ladder carries current.
      - moderate
-     - Open. Tails off and wells at VDD until the ladder current is up, with the power-down work.
-     - ``powerup_margin_mv`` printed by ``response`` (no row yet)
+     - Tails off and wells at VDD (EN low) until a bias detector sees IBIAS flowing into the VBN diode.
+     - ``powerup_well_bias`` (from VDD at 3.0 V on, both orders) at every corner.
    * - D5
      - Both end strips of the tail plate belonged to pair 2's tail and both end strips of the mirror were diode
        strips, so edge effects fell on one branch.
@@ -233,5 +239,70 @@ that is not built yet and stands in ``signoff/pending``.
    * - D12
      - The second power-up of the response bench keeps every vector (195 MB at slow_cold, 487 s).
      - minor
-     - Open, with the power-down work.
+     - The save list is given again after the reset, and holds only what the figures read.
+     - ``response`` at every corner.
+   * - P1
+     - With PD high and the wells at VDD, each ladder foot with its gate on V1 or OUTF at 0.9 V conducts
+       0.46 to 1.38 uA through its base segment, against a 10 nA budget.
+     - serious
+     - An nMOS switch in the drain of each foot follower, open while EN is low.
+     - ``standby`` and ``standby_well_bias`` at every corner, with V1 and OUTF started at 0, 0.9 V and
+       VDD - 1 V; the planted foot-switch fault, which ``standby`` catches.
+   * - P2
+     - Sinking IBIAS at the pin keeps 114 nA flowing at 70 C, and an ideal source with 1 GOhm into an open pin
+       runs to 114 V.
+     - serious
+     - A series switch opens the pin from the VBN diode and an nMOS pulls VBN to VSS. Every bench feeds IBIAS
+       from a cascoded pMOS mirror from VDD, so the opened pin runs into the mirror's compliance.
+     - ``standby``, which counts the IBIAS pin's current with the VDD pin's.
+   * - P3
+     - A fixed clamp on VLG does not bound the ladder: at 1.4 V the correction asks for about 820 nA against a
+       281 nA ceiling, and a lower clamp cuts into the slow corner's operating point.
+     - serious
+     - The correction stack returns through a 72-finger VBN copy (1.3 IBIAS), in triode at the 0.25 to 1.04
+       IBIAS that the corners need. The cap alone still let VLG wind to 1.70 to 1.85 V and recovery took up
+       to 790 us, so the overload clamp of D3 was added.
+     - ``overload_recovery`` and ``overload_well_bias``; the peak ladder current printed by the overload bench.
+   * - P4
+     - A floating VLG keeps 32 to 77 nA in the correction stack in power-down, and a grounded VLG must slew
+       back on wake-up with the ladder at half current.
+     - serious
+     - With VBN at VSS the cap's VBN copy is off, so the correction branch is open and VLG keeps its charge
+       (no separate switch). The plan's release at 60 % of the ladder's IBIAS copy could not be built: with
+       EN fed back through the tails, the servo and VLG, ngspice found no operating point at any corner. A
+       detector on the bias current itself releases EN instead (note on the bias detector).
+     - ``wakeup_time`` (at most 1 ms), ``wakeup_well_bias`` and ``powerup_well_bias`` at every corner.
+   * - P5
+     - A first anti-windup nMOS on the cap node was charged up through the correction stack in power-down and
+       discharged VLG, to zero within 100 us at fast_hot and 10 ms at typical (reviewer's decks), so most
+       wake-ups would start cold.
+     - serious
+     - The anti-windup device was removed; the overload clamp bounds the wind-up. VLG holds in power-down,
+       with only the stack's gates and the servo's off devices on it.
+     - ``wakeup_time`` and ``wakeup_well_bias``. A wake-up after a power-down long enough for VLG to leak
+       away starts as the power-up runs do, with VLG at zero, which ``powerup_well_bias`` covers.
+   * - P6
+     - The DC sweep that justified the release on bias alone was run at slow_cold only. At fast_hot the cold
+       start lacks 68 % of the ladder current, against 33 % at slow_cold.
+     - moderate
+     - The sweep was repeated at fast_hot at 3.6 and 3.0 V (note on the bias detector). The power-up runs
+       give the transient figure at every corner.
+     - ``powerup_well_bias`` at every corner.
+   * - P7
+     - While EN is low with IBIAS flowing, the pull-up holds W2P at VDD and the clamp's sensing pMOS would
+       draw 12 to 34 nA, several times over, from V1 and OUTF.
+     - minor
+     - The clamp's diode node is held at VSS while EN is low.
+     - ``wakeup_time``, ``powerup_well_bias``.
+   * - P8
+     - The bench's IBIAS mirror runs from VDD, so IBIAS can not arrive before VDD.
+     - minor
+     - None yet. The two orders simulated are IBIAS 200 us after VDD and both ramped together; an IBIAS
+       that arrives first from another supply is not simulated.
      - open
+   * - P9
+     - The plan said the PD pin drives two gates, and listed four.
+     - minor
+     - The pin drives gates only: the PDB inverter, the VBN pull-down and the VOUT hold. The datasheet lists
+       them.
+     - The datasheet's pin table.

@@ -145,6 +145,8 @@ def test_least_reverse_bias_finds_the_forward_junction_in_its_window():
     assert margin == pytest.approx(-0.12)
     assert name == "xgm1.sp2 in w2n"
     assert measure.least_reverse_bias(filter_table(time, late), 1e-3)[0] == pytest.approx(0.3)
+    assert measure.least_reverse_bias(filter_table(time, early | late), 1e-3, since=0.3e-3)[0] == pytest.approx(0.3)
+    assert measure.least_reverse_bias(filter_table(time, early | late), 2e-3, since=0.3e-3)[0] == pytest.approx(-0.4)
 
 
 def test_least_reverse_bias_picks_the_worse_of_two_in_either_order():
@@ -395,3 +397,133 @@ def test_command_line_response_needs_pairs_of_table_and_time(tmp_path):
                           capture_output=True, text=True)
     assert done.returncode != 0 and " = " not in done.stdout
 
+
+
+# MODES
+
+def settling_tone(time, start, size, tau, amplitude=0.15):
+    """A 1 kHz tone about 1.6 V, with an error of size decaying from start with time constant tau."""
+    error = np.where(time >= start, size * np.exp(-(time - start) / tau), size)
+    return 1.6 + amplitude * np.sin(2e3 * np.pi * time + 0.4) + error
+
+
+def test_settle_time_of_a_known_decay_in_both_directions():
+    time = np.linspace(0, 2e-3, 40001)
+    expected = 50e-6 * math.log(0.5 / 1e-3)
+    for size in (0.5, -0.5):
+        signal = settling_tone(time, 0.5e-3, size, 50e-6)
+        assert measure.settle_time(time, signal, 0.5e-3, 2e-3, 1e3, 0.5e-3, 1e-3) == pytest.approx(expected, rel=0.01)
+
+
+def test_settle_time_scales_a_relative_tolerance_with_the_amplitude():
+    time = np.linspace(0, 2e-3, 40001)
+    signal = settling_tone(time, 0.5e-3, 0.5, 50e-6, amplitude=0.1)
+    relative = measure.settle_time(time, signal, 0.5e-3, 2e-3, 1e3, 0.5e-3, 0.01, relative=True)
+    assert relative == pytest.approx(50e-6 * math.log(0.5 / 1e-3), rel=0.01)
+    absolute = measure.settle_time(time, signal, 0.5e-3, 2e-3, 1e3, 0.5e-3, 2e-3)
+    assert absolute == pytest.approx(50e-6 * math.log(0.5 / 2e-3), rel=0.01)
+
+
+def test_settle_time_counts_only_from_its_start_and_sees_a_late_glitch():
+    time = np.linspace(0, 2e-3, 40001)
+    quiet = settling_tone(time, 0, 0.0, 1.0)
+    before = np.where((time > 0.2e-3) & (time < 0.3e-3), quiet + 0.2, quiet)
+    assert measure.settle_time(time, before, 0.5e-3, 2e-3, 1e3, 0.5e-3, 1e-3) == 0.0
+    late = np.where((time > 1.2e-3) & (time < 1.25e-3), quiet + 0.01, quiet)
+    assert measure.settle_time(time, late, 0.5e-3, 2e-3, 1e3, 0.5e-3, 1e-3) == pytest.approx(0.75e-3, abs=1e-6)
+
+
+def test_settle_time_refuses_a_short_record_or_window():
+    time = np.linspace(0, 2e-3, 40001)
+    signal = settling_tone(time, 0.5e-3, 0.5, 50e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, signal, 0.5e-3, 2.5e-3, 1e3, 0.5e-3, 1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, signal, 0.5e-3, 2e-3, 1e3, 0.1e-3, 1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, np.full_like(time, 1.6), 0.5e-3, 2e-3, 1e3, 0.5e-3, 0.01, relative=True)
+
+
+def test_crossing_time_of_a_pulse_edges():
+    time = np.linspace(0, 1e-3, 1001)
+    pulse = np.interp(time, [0, 0.2e-3, 0.21e-3, 0.6e-3, 0.61e-3, 1e-3], [0, 0, 3, 3, 0, 0])
+    rise = measure.crossing_time(time, pulse, 1.5)
+    assert rise == pytest.approx(0.205e-3, abs=1e-7)
+    assert measure.crossing_time(time, -pulse, -1.5, after=rise) == pytest.approx(0.605e-3, abs=1e-7)
+    with pytest.raises(measure.MeasureError):
+        measure.crossing_time(time, pulse, 3.5)
+
+
+def test_least_pair_margin_in_its_window_in_both_orders():
+    time = np.linspace(0, 2e-3, 201)
+    early = {"v(xdut.xgm1.sp2)": (0.1e-3, 0.2e-3, 2.12)}
+    late = {"v(xdut.xgm3.sm1)": (1.5e-3, 1.6e-3, 2.45)}
+    table = filter_table(time, early | late)
+    assert measure.least_pair_margin(table, 0) == pytest.approx(-0.35)
+    assert measure.least_pair_margin(table, 0.5e-3) == pytest.approx(-0.35)
+    assert measure.least_pair_margin(table, 0.5e-3, 1.2e-3) == pytest.approx(0.3)
+    swapped = filter_table(time, {"v(xdut.xgm1.sp2)": (1.5e-3, 1.6e-3, 2.12), "v(xdut.xgm3.sm1)": (0.1e-3, 0.2e-3, 2.45)})
+    assert measure.least_pair_margin(swapped, 0.5e-3) == pytest.approx(-0.12)
+    with pytest.raises(measure.MeasureError):
+        measure.least_pair_margin(table, 3e-3)
+
+
+def test_supply_current_adds_both_pins_from_its_start():
+    time = np.linspace(0, 1e-3, 101)
+    table = {"time": time, "vip#branch": np.where(time < 0.1e-3, 1e-6, 2e-9), "vib#branch": np.where(time > 0.8e-3, 3e-9, 1e-12)}
+    assert measure.supply_current(table, 0.2e-3) == pytest.approx(5e-9)
+    assert measure.supply_current(table, 0) == pytest.approx(1e-6 + 1e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.supply_current({"time": time, "vip#branch": time}, 0)
+
+
+def test_command_line_overload_needs_each_release_with_its_end(tmp_path):
+    time = np.linspace(0, 2e-3, 20001)
+    path = tmp_path / "overload.dat"
+    write_table(path, filter_table(time) | {"v(vout)": settling_tone(time, 0.5e-3, 0.3, 40e-6),
+                                            "ladder_current": np.where(time > 0.6e-3, 2e-7, 4e-7)})
+    done = subprocess.run([sys.executable, str(ROOT / "benches/measure.py"), "overload", str(path), "0.5e-3", "2e-3"],
+                          capture_output=True, text=True, check=True)
+    figures = {line.split("=")[0].strip(): float(line.split("=")[1]) for line in done.stdout.splitlines()}
+    assert figures["recovery_us"] == pytest.approx(40 * math.log(300), rel=0.01)
+    assert figures["well_margin_mv"] == pytest.approx(300, abs=0.1)
+    assert figures["peak_ladder_na"] == pytest.approx(400, abs=0.1)
+    assert figures["peak_spacing_mv"] == pytest.approx(200, abs=0.1)
+    for spans in (["2e-3", "0.5e-3"], ["0.5e-3"]):
+        failed = subprocess.run([sys.executable, str(ROOT / "benches/measure.py"), "overload", str(path), *spans],
+                                capture_output=True, text=True)
+        assert failed.returncode != 0 and " = " not in failed.stdout
+
+
+def test_command_line_wakeup_times_the_falling_edge_of_pd(tmp_path):
+    time = np.linspace(0, 2e-3, 40001)
+    pd = np.interp(time, [0, 0.1e-3, 0.101e-3, 0.4e-3, 0.401e-3, 2e-3], [0, 0, 3.3, 3.3, 0, 0])
+    wake = filter_table(time) | {"v(vout)": settling_tone(time, 0.4005e-3, 0.5, 60e-6), "v(pd)": pd,
+                                 "v(vdd)": np.full_like(time, 3.3)}
+    ramp = filter_table(time, {"v(xdut.xgm2.s0)": (0.1e-3, 0.2e-3, 2.5)}) | {"v(vdd)": np.interp(time, [0, 1e-3], [0, 3.3])}
+    write_table(tmp_path / "wake.dat", wake)
+    write_table(tmp_path / "ramp.dat", ramp)
+    done = subprocess.run([sys.executable, str(ROOT / "benches/measure.py"), "wakeup", str(tmp_path / "wake.dat"),
+                           str(tmp_path / "ramp.dat")], capture_output=True, text=True, check=True)
+    figures = [line.split("=") for line in done.stdout.splitlines()]
+    assert [name.strip() for name, _ in figures] == ["wake_us", "wake_margin_mv", "powerup_margin_mv"]
+    assert float(figures[0][1]) == pytest.approx(60 * math.log(0.5 / 1.5e-3), rel=0.01)
+    assert float(figures[2][1]) == pytest.approx(300, abs=0.1)
+    early = filter_table(time, {"v(xdut.xgm2.s0)": (0.95e-3, 1.0e-3, 2.5)}) | {"v(vdd)": np.interp(time, [0, 1e-3], [0, 3.3])}
+    write_table(tmp_path / "late.dat", early)
+    done = subprocess.run([sys.executable, str(ROOT / "benches/measure.py"), "wakeup", str(tmp_path / "wake.dat"),
+                           str(tmp_path / "late.dat")], capture_output=True, text=True, check=True)
+    assert float(done.stdout.splitlines()[2].split("=")[1]) == pytest.approx(-300, abs=0.1)
+
+
+def test_command_line_powerdown_fails_without_the_supply_currents(tmp_path):
+    time = np.linspace(0, 1e-3, 101)
+    path = tmp_path / "powerdown.dat"
+    write_table(path, filter_table(time))
+    failed = subprocess.run([sys.executable, str(ROOT / "benches/measure.py"), "powerdown", str(path)],
+                            capture_output=True, text=True)
+    assert failed.returncode != 0 and " = " not in failed.stdout
+    write_table(path, filter_table(time) | {"vip#branch": np.full_like(time, 2e-9), "vib#branch": np.full_like(time, 1e-12)})
+    done = subprocess.run([sys.executable, str(ROOT / "benches/measure.py"), "powerdown", str(path)],
+                          capture_output=True, text=True, check=True)
+    assert done.stdout.split() == ["standby_na", "=", "2.001", "well_margin_mv", "=", "300.0"]

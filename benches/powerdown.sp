@@ -1,0 +1,45 @@
+* powerdown: PD high, VIN swept from 0 to VDD, with V1 and OUTF started at 0, 0.9 V and VDD - 1 V
+.include host.sp
+
+VDD  vdd 0 {vdd}
+IPT  0 ptat 1
+VPDC pdc 0 1
+VSRC vsrc 0 PWL(0 0 0.2m 0 0.6m {vdd})
+
+* the operating point in power-down does not solve and ngspice settles it by a short transient, so the
+* figures count from 0.2 ms (measure.py), when the sweep starts
+* V1 and OUTF hold their charge in power-down, so each run starts them at one level
+.param level=0
+.param start={level < 1.5 ? 0.9*level : vdd-1}
+.ic v(xdut.v1)={start} v(xdut.outf)={start}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vin) i(VIP) i(VIB)
++ v(xdut.w2p) v(xdut.w1p) v(xdut.w0) v(xdut.w1n) v(xdut.w2n)
++ v(xdut.xgm1.sp2) v(xdut.xgm1.sp1) v(xdut.xgm1.s0) v(xdut.xgm1.sm1) v(xdut.xgm1.sm2)
++ v(xdut.xgm2.sp2) v(xdut.xgm2.sp1) v(xdut.xgm2.s0) v(xdut.xgm2.sm1) v(xdut.xgm2.sm2)
++ v(xdut.xgm3.sp2) v(xdut.xgm3.sp1) v(xdut.xgm3.s0) v(xdut.xgm3.sm1) v(xdut.xgm3.sm2)
+tran 1u 0.6m 0 1u
+wrdata powerdown_low.dat all
+alterparam level=1
+reset
+save v(vin) i(VIP) i(VIB)
++ v(xdut.w2p) v(xdut.w1p) v(xdut.w0) v(xdut.w1n) v(xdut.w2n)
++ v(xdut.xgm1.sp2) v(xdut.xgm1.sp1) v(xdut.xgm1.s0) v(xdut.xgm1.sm1) v(xdut.xgm1.sm2)
++ v(xdut.xgm2.sp2) v(xdut.xgm2.sp1) v(xdut.xgm2.s0) v(xdut.xgm2.sm1) v(xdut.xgm2.sm2)
++ v(xdut.xgm3.sp2) v(xdut.xgm3.sp1) v(xdut.xgm3.s0) v(xdut.xgm3.sm1) v(xdut.xgm3.sm2)
+tran 1u 0.6m 0 1u
+wrdata powerdown_mid.dat all
+alterparam level=2
+reset
+save v(vin) i(VIP) i(VIB)
++ v(xdut.w2p) v(xdut.w1p) v(xdut.w0) v(xdut.w1n) v(xdut.w2n)
++ v(xdut.xgm1.sp2) v(xdut.xgm1.sp1) v(xdut.xgm1.s0) v(xdut.xgm1.sm1) v(xdut.xgm1.sm2)
++ v(xdut.xgm2.sp2) v(xdut.xgm2.sp1) v(xdut.xgm2.s0) v(xdut.xgm2.sm1) v(xdut.xgm2.sm2)
++ v(xdut.xgm3.sp2) v(xdut.xgm3.sp1) v(xdut.xgm3.s0) v(xdut.xgm3.sm1) v(xdut.xgm3.sm2)
+tran 1u 0.6m 0 1u
+wrdata powerdown_high.dat all
+.endc
+.end
