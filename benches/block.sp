@@ -35,6 +35,9 @@ xservo  inn w1p w1n vlg vbt vdd 0 palwell_servo
 * the servo's output and mirror diode: from zero, the first point of the sweep can settle on a false
 * operating point with the replica mirror at 17 mV and VLG near ground, whose currents do not add up
 .nodeset v(vlg)=0.86 v(xservo.du)=0.6
+* bias lines, the release detector and the bias mirror, as in the filter's host
+.nodeset v(en)={vdd} v(xbias.det)=0 v(xbias.pdb)={vdd} v(ibc)={vdd-0.65} v(ibd)={vdd-1.6} v(vbn)=0.55
+.nodeset v(vbt)={vdd-1.0} v(vbq)={vdd-0.95}
 
 * SWEEP
 * INN and the ladder's OUTF follower on 0.9 V through 10 kOhm, INP and the V1 follower swept by VD

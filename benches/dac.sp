@@ -33,6 +33,8 @@ xgmt  cm cm outt vbt w2p w1p w0 w1n w2n vddt 0 palwell_gm
 xgmq  cm cm outq vbq w2p w1p w0 w1n w2n vddq 0 palwell_gm
 
 * OPERATING POINT
+* starting guesses for the bias lines, the release detector and the bias mirror, as in the filter's host
+.nodeset v(en)={vdd} v(xbias.det)=0 v(xbias.pdb)={vdd} v(ibc)={vdd-0.65} v(ibd)={vdd-1.6} v(vbn)=0.55
 * inputs, outputs and taps at their levels in the filter at the typical corner
 VCM   cm 0 0.9
 VOT   outt 0 0.9

@@ -22,6 +22,9 @@ RESULTS = {
     "power": "power at mid code",
     "stability": "overshoot of a 20 mV step",
     "model_corner": "behavioural model against the transistors, -3 dB corner",
+    "standby": "supply current with PD high",
+    "wakeup_time": "wake-up from PD to a settled 1 kHz tone",
+    "overload_recovery": "recovery from VIN held at either rail for 1 ms",
 }
 SOURCES = {
     "palwell": "extracted palwell_gm, other blocks schematic",

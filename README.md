@@ -5,7 +5,9 @@ Palwell is an analog IP block for IHP SG13G2: a trimmed second-order Butterworth
 3.6 V over 0 to 70 C. Its main figure is linearity at large input, so each transconductor
 sums five sg13_hv_pmos differential pairs whose input offsets come from their own wells (back-gate
 linearization). Each device sits in its own NWell, and a servoed rhigh ladder that follows the mean of the two
-integrator nodes sets the wells. A 5-bit code on pins trims the corner for each process corner.
+integrator nodes sets the wells. A 5-bit code on pins trims the corner for each process corner. A PD pin
+powers the filter down, a detector holds the tails off and the wells at VDD until IBIAS flows, and a clamp
+from the ladder top keeps an input held at a rail from winding up the well bias.
 
 The transconductor core `palwell_gm` is drawn by a gdstk script, and every bench simulates its extraction.
 The other blocks are hand-written netlists with estimated wire loads. The datasheet, `doc/datasheet.md`,
@@ -29,6 +31,7 @@ a user looks for beyond the rows, the behavioural model, power-up and layout.
   IBIAS --> bias (VBN, VBF) --> trim DAC, TRIM4..0 --> VBT (gm1, gm2, servo), VBQ (gm3)
   V1, OUTF --> two foot followers, joined at W2N --> rhigh taps W2P W1P W0 W1N W2N --> wells of all pairs
                servo replica (24:1, wells W1P/W1N, gates on OUTF) --> VLG --> ladder current
+  PD, IBIAS --> bias (PDB, release detector EN) --> tails, wells, ladder feet and VOUT held in power-down
 ```
 
 ## Results
@@ -86,7 +89,8 @@ run.
 tanh((V+ - V- - d_k)/w). The far drains feed OUT directly and the near drains feed it through a first-order
 mirror pole. The model adds an output conductance, each input's capacitance to ground, between the inputs and
 to the wells (which follow the mean of V1 and OUTF), and the output capacitance. `model/palwell_filter.spice`
-joins three of them on the two capacitors.
+joins three of them on the two capacitors. The model has no PD pin and no power-down, release or overload
+clamp, so it stands for the filter in normal operation only.
 
 The `model` bench (`benches/model.py`) fits every parameter at each corner, in the same run, from the
 extracted palwell_gm in its block host: d_k, I_k and w from the gm_dc sweep on VBT and on VBQ, and the
@@ -139,7 +143,7 @@ PASS is signed off. A run whose failures all stand in `signoff/pending` ends in 
 | `cells/` | one hand-written subcircuit a block, and the top level |
 | `layout/` | `palwell_gm.py` (the drawn core), `kit.py` (the layers and rules that the scripts share), `rules.py` (LU.b, wide-line spacing and the extracted coupling), `nets.py` (the pairs traced through the GDS and their separations), `plot.py` |
 | `model/` | `palwell_gm.va`, `palwell_filter.spice` and `fit.py` (the fits of the model bench) |
-| `benches/` | ngspice decks, `host.sp` (the filter's host) and `block.sp` (one transconductor's host), `trim.py` (code search), `model.py` (model bench), `measure.py` and `datasheet.py` (figures from the decks' tables), `records.py`, `model_records.py`, `crossings.toml` and `datasheet.toml` (records outside CI) |
+| `benches/` | ngspice decks, `host.sp` (the filter's host) and `block.sp` (one transconductor's host), `powerdown.sp`, `wakeup.sp` and `overload.sp` (the modes), `trim.py` (code search), `model.py` (model bench), `measure.py` and `datasheet.py` (figures from the decks' tables), `records.py`, `model_records.py`, `crossings.toml` and `datasheet.toml` (records outside CI) |
 | `signoff/` | `palwell.toml` and `palwell_gm.toml`, the locked limits they include, and `pending` |
 | `sizing/` | `gmid.py` and the tables it generated |
 | `tests/` | unit tests of the measurements, fits and scripts, their inputs in `tests/cases/`, planted faults in `tests/faults/` |

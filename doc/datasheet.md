@@ -34,11 +34,11 @@ RTL and goes through no OpenROAD flow.
 | Cell | Contents |
 |---|---|
 | `palwell_gm` | five pairs of 2/10 um devices, each in its own well, 8-segment pMOS tails on VBT, 4-segment nMOS mirror; drawn by `layout/palwell_gm.py` |
-| `palwell_ladder` | two foot followers (V1 and OUTF) at IC 0.3 joined at W2N through 1400 um rhigh base segments, four 230 um segments at about 200 nA, top pMOS mirror (1:2) at IC 1 fed by half of IBIAS plus the servo's correction nMOS |
+| `palwell_ladder` | two foot followers (V1 and OUTF) at IC 0.3 joined at W2N through 1400 um rhigh base segments, their drain switches and the W2P pull-up on EN, four 230 um segments at about 200 nA, top pMOS mirror (1:2) at IC 1 fed by half of IBIAS plus the servo's correction nMOS, which returns through a 1.3 IBIAS cap, and the overload clamp on V1 and OUTF |
 | `palwell_servo` | replica back-gate pair, its tail on VBT, nMOS mirror, 2 pF compensation on VLG |
-| `palwell_bias` | IBIAS diode (VBN) and the follower bias line (VBF) |
-| `palwell_trim` | tail diodes VBT and VBQ, two equal 5-bit binary DACs from VBN |
-| `palwell_follower` | pMOS source follower, 500 nA, well on its source |
+| `palwell_bias` | IBIAS diode (VBN) behind the pin's series switch, the follower bias line (VBF), the PD inverter and the release detector (EN) |
+| `palwell_trim` | tail diodes VBT and VBQ with their pull-ups on EN, two equal 5-bit binary DACs from VBN |
+| `palwell_follower` | pMOS source follower, 500 nA, well on its source, VOUT held low in power-down |
 | `palwell` | top level in `cells/palwell.spice`, with the two capacitors and estimated wire loads |
 
 ## Instance and pins
@@ -49,19 +49,21 @@ netlist must also include the six leaves `cells/palwell_gm.spice`, `palwell_ladd
 datasheet simulate palwell_gm from its extracted layout, and the schematic in `cells/palwell_gm.spice` stands
 in for it elsewhere.
 
-    xfilter vin vout ibias trim4 trim3 trim2 trim1 trim0 vdd vss palwell
+    xfilter vin vout ibias pd trim4 trim3 trim2 trim1 trim0 vdd vss palwell
 
 | Order | Pin | Direction | Level |
 |---|---|---|---|
 | 1 | VIN | input | 0.9 V common mode, up to 300 mVpp, from a 10 kOhm source |
 | 2 | VOUT | output | VIN plus the follower shift (0.60 to 0.77 V), into 2 pF |
-| 3 | IBIAS | input | PTAT current into the pin, 100 nA at 27 C (see Bias input) |
-| 4 to 8 | TRIM4, TRIM3, TRIM2, TRIM1, TRIM0 | input | static 0 or VDD, TRIM4 the most significant bit, driven through 1 kOhm in the benches |
-| 9 | VDD | supply | 3.0 to 3.6 V |
-| 10 | VSS | supply | ground |
+| 3 | IBIAS | input | PTAT current into the pin, 100 nA at 27 C (see Bias input); opened in power-down |
+| 4 | PD | input | static 0 or VDD, high powers the filter down (see Modes); drives four gates only, driven through 1 kOhm in the benches |
+| 5 to 9 | TRIM4, TRIM3, TRIM2, TRIM1, TRIM0 | input | static 0 or VDD, TRIM4 the most significant bit, driven through 1 kOhm in the benches |
+| 10 | VDD | supply | 3.0 to 3.6 V |
+| 11 | VSS | supply | ground |
 
 The operating point needs starting guesses. `benches/host.sp` gives them as `.nodeset` lines on the bias
-lines, V1, OUTF, VOUT, VLG and the five taps, and a netlist that instances the filter should copy them.
+lines, V1, OUTF, VOUT, VLG, the five taps, the release detector (DET low, EN and PDB high) and the bench's
+bias mirror, and a netlist that instances the filter should copy them.
 Without them, Newton fails at ss and 0 C and ngspice falls back to a transient operating point that stops
 while VBN is still charging. Every bench runs with `method=gear reltol=1e-4 trtol=1`.
 
@@ -246,10 +248,11 @@ simulated, and one would take its current from the follower's 500 nA bias.
 
 ### Bias input
 
-IBIAS takes a current into the pin, sourced from VDD. Inside, the pin runs through 2 kOhm of rppd into the
-diode-connected nMOS that sets VBN, so the pin sinks the current to VSS. Every bench feeds 100 nA at 27 C,
-proportional to absolute temperature (91.0 nA at 0 C, 114.3 nA at 70 C), from a source with 1 GOhm across it
-(`benches/host.sp`). Every current of the filter is a copy of it.
+IBIAS takes a current into the pin, sourced from VDD. Inside, the pin runs through 2 kOhm of rppd and an nMOS
+series switch into the diode-connected nMOS that sets VBN, so the pin sinks the current to VSS. In
+power-down the switch opens and the source runs into its own compliance. Every bench feeds 100 nA at 27 C,
+proportional to absolute temperature (91.0 nA at 0 C, 114.3 nA at 70 C), from a cascoded pMOS mirror from
+VDD (`benches/host.sp`). Every current of the filter is a copy of it.
 
 The pin voltage is the VBN diode's, and the code does not move it. The record sets codes 16, 0 and 31 in one
 run per corner and reads the tail line VBT beside the pin to show that each code took.
