@@ -11,6 +11,7 @@ XMDA ibc ibc vdd vdd sg13_hv_pmos w=20u l=10u ng=4
 XMDB ibd ibd ibc vdd sg13_hv_pmos w=20u l=10u ng=4
 XMOA ibo ibc vdd vdd sg13_hv_pmos w=20u l=10u ng=4
 XMOB ibias ibd ibo vdd sg13_hv_pmos w=20u l=10u ng=4
+RIB  ibias 0 1G
 VDD  vdd 0 {vdd}
 VPD  pd 0 0
 .param bit4=1 bit3=0 bit2=0 bit1=0 bit0=0
@@ -27,7 +28,7 @@ RT0  tp0 trim0 1k
 
 * BLOCKS
 xbias   ibias pd vbn vbf en vdd 0 palwell_bias
-xtrim   vbn en trim4 trim3 trim2 trim1 trim0 vbt vbq vdd 0 palwell_trim
+xtrim   vbn trim4 trim3 trim2 trim1 trim0 vbt vbq vdd 0 palwell_trim
 xladder inp inn vbn vlg en w2p w1p w0 w1n w2n vbf vdd 0 palwell_ladder
 xservo  inn w1p w1n vlg vbt vdd 0 palwell_servo
 

@@ -9,6 +9,7 @@ XMDA ibc ibc vdd vdd sg13_hv_pmos w=20u l=10u ng=4
 XMDB ibd ibd ibc vdd sg13_hv_pmos w=20u l=10u ng=4
 XMOA ibo ibc vdd vdd sg13_hv_pmos w=20u l=10u ng=4
 XMOB ibias ibd ibo vdd sg13_hv_pmos w=20u l=10u ng=4
+RIB  ibias 0 1G
 VPD  pd 0 0
 VDD  vdd 0 {vdd}
 .param bit4=0 bit3=0 bit2=0 bit1=0 bit0=0
@@ -26,7 +27,7 @@ RT0  tp0 trim0 1k
 * BLOCKS
 * the two transconductors stand for the gm1/gm2 and gm3 tails; their supply pins carry exactly five tails
 xbias ibias pd vbn vbf en vdd 0 palwell_bias
-xtrim vbn en trim4 trim3 trim2 trim1 trim0 vbt vbq vdd 0 palwell_trim
+xtrim vbn trim4 trim3 trim2 trim1 trim0 vbt vbq vdd 0 palwell_trim
 VGT   vdd vddt 0
 VGQ   vdd vddq 0
 xgmt  cm cm outt vbt w2p w1p w0 w1n w2n vddt 0 palwell_gm

@@ -13,6 +13,9 @@ XMDA ibc ibc vdd vdd sg13_hv_pmos w=20u l=10u ng=4
 XMDB ibd ibd ibc vdd sg13_hv_pmos w=20u l=10u ng=4
 XMOA ibo ibc vdd vdd sg13_hv_pmos w=20u l=10u ng=4
 XMOB ibm ibd ibo vdd sg13_hv_pmos w=20u l=10u ng=4
+* 1 GOhm across the mirror's output, as a real source has, which DC solves need with the pin's switch
+* and detector; VIB reads only the current into the pin
+RIB  ibm 0 1G
 VIB  ibm ibias 0
 
 * TRIM AND PD PINS

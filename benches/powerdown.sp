@@ -4,10 +4,12 @@
 VDD  vdd 0 {vdd}
 IPT  0 ptat 1
 VPDC pdc 0 1
-VSRC vsrc 0 PWL(0 0 0.2m 0 0.6m {vdd})
+VSRC vsrc 0 PWL(0 0 0.2m 0 0.45m {vdd})
 
-* the operating point in power-down does not solve and ngspice settles it by a short transient, so the
-* figures count from 0.2 ms (measure.py), when the sweep starts
+* with V1, OUTF and VLG floating the operating point in power-down does not solve, and the failed gmin and
+* source stepping took most of 400 s at slow_cold, so ngspice goes straight to its transient operating
+* point; the figures count from 0.2 ms (measure.py), when the sweep starts
+.option noopiter gminsteps=0 srcsteps=0
 * V1 and OUTF hold their charge in power-down, so each run starts them at one level
 .param level=0
 .param start={level < 1.5 ? 0.9*level : vdd-1}
@@ -21,7 +23,7 @@ save v(vin) i(VIP) i(VIB)
 + v(xdut.xgm1.sp2) v(xdut.xgm1.sp1) v(xdut.xgm1.s0) v(xdut.xgm1.sm1) v(xdut.xgm1.sm2)
 + v(xdut.xgm2.sp2) v(xdut.xgm2.sp1) v(xdut.xgm2.s0) v(xdut.xgm2.sm1) v(xdut.xgm2.sm2)
 + v(xdut.xgm3.sp2) v(xdut.xgm3.sp1) v(xdut.xgm3.s0) v(xdut.xgm3.sm1) v(xdut.xgm3.sm2)
-tran 1u 0.6m 0 1u
+tran 2u 0.45m 0 2u
 wrdata powerdown_low.dat all
 alterparam level=1
 reset
@@ -30,7 +32,7 @@ save v(vin) i(VIP) i(VIB)
 + v(xdut.xgm1.sp2) v(xdut.xgm1.sp1) v(xdut.xgm1.s0) v(xdut.xgm1.sm1) v(xdut.xgm1.sm2)
 + v(xdut.xgm2.sp2) v(xdut.xgm2.sp1) v(xdut.xgm2.s0) v(xdut.xgm2.sm1) v(xdut.xgm2.sm2)
 + v(xdut.xgm3.sp2) v(xdut.xgm3.sp1) v(xdut.xgm3.s0) v(xdut.xgm3.sm1) v(xdut.xgm3.sm2)
-tran 1u 0.6m 0 1u
+tran 2u 0.45m 0 2u
 wrdata powerdown_mid.dat all
 alterparam level=2
 reset
@@ -39,7 +41,7 @@ save v(vin) i(VIP) i(VIB)
 + v(xdut.xgm1.sp2) v(xdut.xgm1.sp1) v(xdut.xgm1.s0) v(xdut.xgm1.sm1) v(xdut.xgm1.sm2)
 + v(xdut.xgm2.sp2) v(xdut.xgm2.sp1) v(xdut.xgm2.s0) v(xdut.xgm2.sm1) v(xdut.xgm2.sm2)
 + v(xdut.xgm3.sp2) v(xdut.xgm3.sp1) v(xdut.xgm3.s0) v(xdut.xgm3.sm1) v(xdut.xgm3.sm2)
-tran 1u 0.6m 0 1u
+tran 2u 0.45m 0 2u
 wrdata powerdown_high.dat all
 .endc
 .end

@@ -3,7 +3,7 @@
 
 * BIAS AND TRIM
 xbias   IBIAS PD VBN VBF EN VDD VSS palwell_bias
-xtrim   VBN EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VBT VBQ VDD VSS palwell_trim
+xtrim   VBN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VBT VBQ VDD VSS palwell_trim
 
 * WELL BIAS
 xladder V1 OUTF VBN VLG EN W2P W1P W0 W1N W2N VBF VDD VSS palwell_ladder

@@ -1,5 +1,5 @@
 * palwell_trim
-.subckt palwell_trim VBN EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VBT VBQ VDD VSS
+.subckt palwell_trim VBN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VBT VBQ VDD VSS
 
 * TAIL DIODES
 * 5 fingers of 0.45 um against the 0.5 um tail finger: a pair tail carries 1/4.5 of this diode, 11 % more
@@ -22,11 +22,6 @@ XDQ5  DQ4 VBQ DQ5 VDD sg13_hv_pmos w=5.4u l=10u ng=12
 XDQ6  DQ5 VBQ DQ6 VDD sg13_hv_pmos w=5.4u l=10u ng=12
 XDQ7  DQ6 VBQ DQ7 VDD sg13_hv_pmos w=5.4u l=10u ng=12
 XDQ8  DQ7 VBQ VBQ VDD sg13_hv_pmos w=5.4u l=10u ng=12
-
-* HOLD
-* tails off until the ladder carries its current, and in power-down
-XPUT  VBT EN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
-XPUQ  VBQ EN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
 
 * VBT BRANCHES
 * every branch is 5 x 10 um long against the 10 um IBIAS diode, so a 0.5 um finger carries IBIAS/275 (0.36 nA)

@@ -185,7 +185,8 @@ that is not built yet and stands in ``signoff/pending``.
    * - D4
      - A pair junction goes 266 to 393 mV forward at every power-up before the ladder carries current.
      - moderate
-     - Tails off and wells at VDD (EN low) until a bias detector sees IBIAS flowing into the VBN diode.
+     - Wells at VDD (EN low) until a bias detector sees IBIAS flowing into the VBN diode; the tails, VBN
+       copies, carry only leakage until then.
      - ``powerup_well_bias`` (from VDD at 3.0 V on, both orders) at every corner.
    * - D5
      - Both end strips of the tail plate belonged to pair 2's tail and both end strips of the mirror were diode

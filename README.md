@@ -6,7 +6,7 @@ Palwell is an analog IP block for IHP SG13G2: a trimmed second-order Butterworth
 sums five sg13_hv_pmos differential pairs whose input offsets come from their own wells (back-gate
 linearization). Each device sits in its own NWell, and a servoed rhigh ladder that follows the mean of the two
 integrator nodes sets the wells. A 5-bit code on pins trims the corner for each process corner. A PD pin
-powers the filter down, a detector holds the tails off and the wells at VDD until IBIAS flows, and a clamp
+powers the filter down, a detector holds the wells at VDD until IBIAS flows, and a clamp
 from the ladder top keeps an input held at a rail from winding up the well bias.
 
 The transconductor core `palwell_gm` is drawn by a gdstk script, and every bench simulates its extraction.

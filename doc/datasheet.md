@@ -248,8 +248,8 @@ simulated, and one would take its current from the follower's 500 nA bias.
 
 ### Bias input
 
-IBIAS takes a current into the pin, sourced from VDD. Inside, the pin runs through 2 kOhm of rppd and an nMOS
-series switch into the diode-connected nMOS that sets VBN, so the pin sinks the current to VSS. In
+IBIAS takes a current into the pin, sourced from VDD. Inside, the pin runs through an nMOS series switch and
+2 kOhm of rppd into the diode-connected nMOS that sets VBN, so the pin sinks the current to VSS. In
 power-down the switch opens and the source runs into its own compliance. Every bench feeds 100 nA at 27 C,
 proportional to absolute temperature (91.0 nA at 0 C, 114.3 nA at 70 C), from a cascoded pMOS mirror from
 VDD (`benches/host.sp`). Every current of the filter is a copy of it.
@@ -498,8 +498,11 @@ with palwell_gm extracted.
   replica on OUTF. The stretch row gates nothing and is printed in every run.
 - The linear range in the mismatch run is 162.8 mV in the worst of 30 samples at slow_cold and 175.7 mV at
   typical. Mismatch is not run at fast_hot, where the nominal range is widest.
-- During power-up a pair source-well junction goes forward before the bias is up, as described above. No
-  row judges `powerup_margin_mv`.
+- The mode rows were run at the three corners only, at the mid code, with no mismatch, and not at the
+  crossings of `make crossings`. An IBIAS that arrives before VDD from another supply was not simulated: the
+  benches' bias mirror runs from VDD.
+- The powerdown bench reaches power-down through a short transient, since its operating point does not
+  solve, and its figures count from 0.2 ms on.
 - The behavioural model's THD is over 3 dB from the transistors at 1.5 Vpp at every corner (up to 16.4 dB
   optimistic, at slow_cold), from 0.9 Vpp at slow_cold, at 300 mVpp from 2 kHz at slow_cold, 3 kHz at
   typical and 4 kHz at fast_hot (up to 13.7 dB pessimistic), and at 0.1 and 0.3 Vpp at fast_hot. Its THD
@@ -513,7 +516,7 @@ with palwell_gm extracted.
 - Only palwell_gm is drawn. The other blocks are schematics with estimated wire loads, and there is no
   layout of the whole filter.
 - Mismatch runs use 30 fixed-seed samples: the offset row at typical, and the linear range at typical and
-  slow_cold.
+  slow_cold. The mode benches have no mismatch run.
 - No resistive output load was simulated.
 - The figures beyond the rows are at the mid code with no mismatch. The IBIAS pin was read at the nominal
   PTAT current only, so its voltage over a range of bias currents was not run.

@@ -30,3 +30,20 @@ full bias, is the only path that discharges it. EN is DET inverted three times. 
 its charge and the filter stays held; once IBIAS flows, DET falls in about 10 us at full bias. In DC, DET
 sits at VSS whenever VBN is up and no loop passes through it, and the operating point converges at every
 corner. The power-up rows show the transient margin in both orders at every corner.
+
+A second case of the same fault came up in the CI run on commit 7f8021b: with EN on the tail pull-ups, the
+DAC bench, which holds no ladder and so no loop, still found no operating point at any of its 32 codes at
+slow_cold. Its rows gave no value and the run spent 1317 s on failing solves. Single operating points of
+that deck at slow_cold (working tree before commit 0d0a1e5, run by hand in its run folder) showed:
+
+- the solve converged with the tail pull-ups' gates tied to VDD and failed with them on PDB, the pin's own
+  complement, and with the pull-ups left out;
+- with 1 GOhm across the bench mirror's output, as the old ideal source had, code 0 converged and code 3
+  did not;
+- code 3 converged with the IBIAS series switch shorted, with DET tied low, and with the switch moved ahead
+  of the 2 kOhm rppd, at the pin itself, and failed with the switch's gate tied to VDD or a pMOS beside it.
+
+The switch now sits at the pin, ahead of the rppd, every host keeps the 1 GOhm, and all 32 codes converge at
+the three corners. The tail pull-ups were left out: with VBN at VSS in power-down every trim branch is off
+and the tails carry only leakage, and before IBIAS flows their sources stay below the wells at VDD. EN
+holds only the wells.

@@ -38,5 +38,9 @@ leaves as schematic, at mid code, on the working tree before the commit named.
      settling of a 0.9 V step, with the spacing steady.
 
 The clamp's diode node is held at VSS while EN is low, because the W2P pull-up would otherwise make the
-sensing pMOS draw current from V1 and OUTF during the hold (review finding P7). The anti-windup nMOS of
-attempt 1 was removed: in power-down the correction stack charged its gate and it discharged VLG (P5).
+sensing pMOS draw current from V1 and OUTF during the hold (review finding P7).
+
+An anti-windup nMOS on the cap node (attempt 1) was kept at first. The review of the changed plan showed in
+small decks of its own that in power-down the correction stack charges that node from TOPG, so the nMOS
+discharges VLG, to zero within 100 us at ff, 70 C and within 10 ms at typical, and most wake-ups would start
+cold. With the clamp the anti-windup is not needed, and it was removed.
