@@ -34,7 +34,7 @@ corner. The power-up rows show the transient margin in both orders at every corn
 A second case of the same fault came up in the CI run on commit 7f8021b: with EN on the tail pull-ups, the
 DAC bench, which holds no ladder and so no loop, still found no operating point at any of its 32 codes at
 slow_cold. Its rows gave no value and the run spent 1317 s on failing solves. Single operating points of
-that deck at slow_cold (working tree before commit 0d0a1e5, run by hand in its run folder) showed:
+that deck at slow_cold (working tree before commit caaadd0, run by hand in its run folder) showed:
 
 - the solve converged with the tail pull-ups' gates tied to VDD and failed with them on PDB, the pin's own
   complement, and with the pull-ups left out;
