@@ -34,8 +34,11 @@ xgmt  cm cm outt vbt w2p w1p w0 w1n w2n vddt 0 palwell_gm
 xgmq  cm cm outq vbq w2p w1p w0 w1n w2n vddq 0 palwell_gm
 
 * OPERATING POINT
-* starting guesses for the bias lines, the release detector and the bias mirror, as in the filter's host
+* starting guesses for the bias lines, the release detector and the bias mirror, as in the filter's host;
+* the second line (the switch's ends, the detector's inverters, the tail gates) halves each operating point's
+* time at slow_cold, from 74.5 to 33.2 s for four codes (doc/notes/mode-benches.md)
 .nodeset v(en)={vdd} v(xbias.det)=0 v(xbias.pdb)={vdd} v(ibc)={vdd-0.65} v(ibd)={vdd-1.6} v(vbn)=0.55
+.nodeset v(ibias)=0.6 v(xbias.pi)=0.6 v(xbias.detb)={vdd} v(xbias.detc)=0 v(ibo)={vdd-0.74} v(vbt)=1.98 v(vbq)=2.07
 * inputs, outputs and taps at their levels in the filter at the typical corner
 VCM   cm 0 0.9
 VOT   outt 0 0.9

@@ -290,8 +290,8 @@ that is not built yet and stands in ``signoff/pending``.
        give the transient figure at every corner.
      - ``powerup_well_bias`` at every corner.
    * - P7
-     - While EN is low with IBIAS flowing, the pull-up holds W2P at VDD and the clamp's sensing pMOS would
-       draw 12 to 34 nA, several times over, from V1 and OUTF.
+     - While EN is low with IBIAS flowing, the pull-up holds W2P at VDD, the clamp's sensing pMOS would
+       conduct, and the clamp would draw 12 to 34 nA from V1 and OUTF (reviewer's decks).
      - minor
      - The clamp's diode node is held at VSS while EN is low.
      - ``wakeup_time``, ``powerup_well_bias``.

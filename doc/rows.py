@@ -62,17 +62,32 @@ def limit_text(row):
     return text + (" (stretch)" if row.get("stretch") else "")
 
 
-def spread(values):
+def worst(numbers, row):
+    """The value of numbers nearest the row's limit, or past it furthest: the least margin to min or max."""
+    low, high = row.get("min"), row.get("max")
+    if low is None and high is None:
+        if len(set(numbers)) > 1:
+            raise RowsError(f"{row.get('name', 'a row')} has no limit to pick the worst of {len(numbers)} values")
+        return numbers[0]
+
+    def margin(value):
+        return min(value - low if low is not None else float("inf"), high - value if high is not None else float("inf"))
+    return min(numbers, key=margin)
+
+
+def spread(values, row=None):
     """Least, typical and greatest of [(where, value)].
 
     Typical is the typical corner, or the typical corner at a row's own settings; a mismatch row has none.
+    A row run several times at typical (a bench that prints a figure once per run) takes the worst of them
+    against its limit.
     """
     if not values:
         raise RowsError("a row has no value")
     numbers = [value for _, value in values]
     typical = [value for where, value in values if where == "typical"]
     typical = typical or [value for where, value in values if where.startswith(("typical ", "typical,")) and "sample " not in where]
-    return min(numbers), (typical[0] if typical else None), max(numbers)
+    return min(numbers), (worst(typical, row or {}) if typical else None), max(numbers)
 
 
 def read_values(path):
@@ -128,7 +143,7 @@ def entries(configs, build):
             entry = {"config": name, "row": row, "limit": limit_text(spec), "unit": spec.get("unit", ""),
                      "least": None, "typical": None, "greatest": None, "source": "", "status": status.get(row, "not run")}
             if row in values:
-                entry["least"], entry["typical"], entry["greatest"] = spread(values[row])
+                entry["least"], entry["typical"], entry["greatest"] = spread(values[row], spec)
                 entry["unit"] = units[row]
                 entry["source"] = {"model": "model fitted to extracted palwell_gm",
                                    "rules": "drawn layout"}.get(spec["figure"].split(".")[0], SOURCES[name])

@@ -21,6 +21,23 @@ def test_spread_takes_the_typical_corner_at_a_rows_settings_and_none_for_samples
     assert rows.spread([("typical sample 2", 160.0), ("typical sample 1", 151.7)]) == (151.7, None, 160.0)
 
 
+def test_typical_of_several_runs_is_the_worst_against_the_limit_in_both_orders():
+    runs = [("typical", 263.9), ("typical", 404.6), ("slow_cold", 452.5)]
+    assert rows.spread(runs, {"max": 500}) == (263.9, 404.6, 452.5)
+    assert rows.spread(runs[1::-1] + runs[2:], {"max": 500}) == (263.9, 404.6, 452.5)
+    margins = [("typical", 53.9), ("typical", 120.5)]
+    assert rows.spread(margins, {"min": 0})[1] == 53.9
+    assert rows.spread(margins[::-1], {"min": 0})[1] == 53.9
+    # a two-sided row takes the value nearest either end
+    assert rows.spread([("typical", 22.5), ("typical", 25.8)], {"min": 22, "max": 26})[1] == 25.8
+    assert rows.spread([("typical", 25.8), ("typical", 22.1)], {"min": 22, "max": 26})[1] == 22.1
+
+
+def test_several_unequal_typical_values_without_a_limit_fail():
+    with pytest.raises(rows.RowsError):
+        rows.spread([("typical", 1.0), ("typical", 2.0)], {"name": "free"})
+
+
 def test_limit_text():
     assert rows.limit_text({"min": 150}) == "at least 150"
     assert rows.limit_text({"max": -35}) == "at most -35"

@@ -12,7 +12,7 @@ from the ladder top keeps an input held at a rail from winding up the well bias.
 The transconductor core `palwell_gm` is drawn by a gdstk script, and every bench simulates its extraction.
 The other blocks are hand-written netlists with estimated wire loads. The datasheet, `doc/datasheet.md`,
 gives the pins, the subcircuit to instantiate, every row of the specification over the corners, the figures
-a user looks for beyond the rows, the behavioural model, power-up and layout.
+a user looks for beyond the rows, the behavioural model, the modes (power-down, wake-up, power-up and overload) and layout.
 
 ## Block diagram
 
@@ -37,20 +37,23 @@ a user looks for beyond the rows, the behavioural model, power-up and layout.
 ## Results
 
 <!-- results: begin -->
-Written by `python3 doc/rows.py` from the clean-clone run of .ci/run on commit 1eac1fa on 2026-12-24.
+Written by `python3 doc/rows.py` from the clean-clone run of .ci/run on commit b969314 on 2026-12-24.
 
 | Figure | Row | Limit | Least | Typical | Greatest | Unit | Status |
 |---|---|---|---|---|---|---|---|
 | linear range of one transconductor, gm within 10 % of its peak | linear_range | at least 150 | 193.3 | 206.8 | 228.6 | mV | pass |
-| THD at 300 mVpp and 1 kHz | thd | at most -35 | -64.83 | -62.88 | -61.5 | dBc | pass |
-| -3 dB corner error from 5 kHz after trim, 3.0 to 3.6 V | corner_supply | at most 3 | 0.509 | 0.509 | 0.789 | % | pass |
-| -3 dB corner error after trim, 0 and 70 C | corner_temperature | at most 10 | 1.039 | 1.039 | 1.385 | % | pass |
-| 20 kHz tone rejected against 1 kHz, mid code | function_typical | 22 to 26 | 25.29 | 25.29 | 25.29 | dB | pass |
-| input-referred noise, 10 Hz to 5 kHz | noise | at most 200 | 84.59 | 85.89 | 89.12 | uV | pass |
-| input offset sigma, 30 samples | offset | at most 10 | 5.034 | 5.034 | 5.034 | mV | pass |
-| power at mid code | power | at most 10 | 4.765 | 4.765 | 4.765 | uW | pass |
-| overshoot of a 20 mV step | stability | at most 10 | 4.32 | 4.35 | 4.39 | % | pass |
-| behavioural model against the transistors, -3 dB corner | model_corner | at most 3 | 0.682 | 0.779 | 0.779 | % | pass |
+| THD at 300 mVpp and 1 kHz | thd | at most -35 | -65.63 | -63.11 | -61.69 | dBc | pass |
+| -3 dB corner error from 5 kHz after trim, 3.0 to 3.6 V | corner_supply | at most 3 | 0.505 | 0.505 | 0.774 | % | pass |
+| -3 dB corner error after trim, 0 and 70 C | corner_temperature | at most 10 | 1.039 | 1.039 | 1.369 | % | pass |
+| 20 kHz tone rejected against 1 kHz, mid code | function_typical | 22 to 26 | 25.3 | 25.3 | 25.3 | dB | pass |
+| input-referred noise, 10 Hz to 5 kHz | noise | at most 200 | 86.38 | 87.1 | 89.68 | uV | pass |
+| input offset sigma, 30 samples | offset | at most 10 | 4.617 | 4.617 | 4.617 | mV | pass |
+| power at mid code | power | at most 10 | 4.763 | 4.763 | 4.763 | uW | pass |
+| overshoot of a 20 mV step | stability | at most 10 | 4.38 | 4.38 | 4.42 | % | pass |
+| behavioural model against the transistors, -3 dB corner | model_corner | at most 3 | 0.671 | 0.744 | 0.744 | % | pass |
+| supply current with PD high | standby | at most 10 | 0.039 | 0.072 | 0.268 | nA | pass |
+| wake-up from PD to a settled 1 kHz tone | wakeup_time | at most 1000 | 207.2 | 288.4 | 288.4 | us | pass |
+| recovery from VIN held at either rail for 1 ms | overload_recovery | at most 500 | 247.8 | 404.6 | 452.5 | us | pass |
 
 Least and greatest are taken over the corners that a row runs at, its own settings and its mismatch samples, and typical is the typical corner. Every figure is simulated on transistors, palwell_gm extracted and the other blocks schematic, except the model row. The datasheet gives every row.
 <!-- results: end -->
@@ -70,17 +73,17 @@ the datasheet's row table and the README's results from the reports that `make t
 
 ## Status
 
-The last full check is one run of `.ci/run` with an empty HOME on a clean clone of commit 40e041f on
-2026-12-24, which took 19.9 min on 8 cores. `signoff run signoff/palwell.toml` ended in SIGNOFF PASS, with
-all 30 rows met at their corners and both planted circuit faults caught, and `signoff run
-signoff/palwell_gm.toml` ended in SIGNOFF PASS, with DRC, LVS, extraction, its 5 spec items and the layout
-fault. pytest passed 183 cases. Its row figures equal those of the run on 1eac1fa (20.2 min) that the
-results table names. The commits between merge two duplicated measurement helpers and change the docs.
-The linear range in the worst of 30 mismatch samples is 162.8 mV at slow_cold, and the model's
-corner agrees with the transistors within 0.68 to 0.78 %.
+The last full check is one run of `.ci/run` with an empty HOME on a clean clone of commit b969314 on
+2026-12-24, which took 28.6 min on 8 cores. `signoff run signoff/palwell.toml` ended in SIGNOFF PASS, with
+all 37 rows met at their corners, among them the seven rows of power-down, wake-up, power-up and overload,
+and all three planted circuit faults caught; `signoff run signoff/palwell_gm.toml` ended in SIGNOFF PASS,
+with DRC, LVS, extraction, its 5 spec items and the layout fault. pytest passed 193 cases. The results
+table names that run. The commits after it change no cell (`doc/notes/mode-benches.md`). The linear range
+in the worst of 30 mismatch samples is 167.9 mV at slow_cold, and the model's corner agrees with the
+transistors within 0.67 to 0.74 %.
 
 One stretch row is missed: the linear range of ±200 mV, whose best figure is 193.3 mV at slow_cold after the
-recorded attempts. It is the only entry of `signoff/pending`. The datasheet lists what else is not met or not
+recorded attempts. It is in `signoff/pending`, with the fourth-order version palwell4, which is planned and not built. The datasheet lists what else is not met or not
 run.
 
 ## Behavioural model

@@ -5,8 +5,8 @@ in the vibration channel of a MEMS sensor chip. It is built on IHP SG13G2 and ru
 to 70 C. A 5-bit code sets every tail current within 0.75 to 1.25 of nominal, so one code chosen at 27 C
 and 3.3 V brings the corner to 5 kHz for each process corner.
 
-The filter is meant for large inputs: 300 mVpp at 1 kHz gives -61.5 to -64.8 dBc of THD over the corners
-(CI run on 1eac1fa below, palwell_gm extracted). Each transconductor sums
+The filter is meant for large inputs: 300 mVpp at 1 kHz gives -61.7 to -65.6 dBc of THD over the corners
+(CI run on b969314 below, palwell_gm extracted). Each transconductor sums
 five sg13_hv_pmos differential pairs whose input offsets come from their wells rather than from W/L scaling
 (back-gate linearization). Every pair device sits in its own NWell, and a servoed rhigh ladder, which follows
 the mean of the two integrator nodes, sets the five well voltages. The design holds no logic, so it has no
@@ -120,64 +120,74 @@ wcs) and fast_hot (ff, 3.6 V, 70 C, bcs). Rows with their own settings add 3.0 V
 ## Specification rows
 
 Every figure in the table comes from one run of `.ci/run` with an empty HOME on a clean clone of commit
-1eac1fa on 2026-12-24, which took 20.2 min on 8 cores. A second clean-clone run, on 40e041f, gave the same
-table. `signoff run` ended in SIGNOFF PASS on both configurations:
-`signoff/palwell.toml` (the filter, 30 of 30 rows, both planted circuit faults caught) and
-`signoff/palwell_gm.toml` (the drawn core alone, with DRC, LVS and extraction). Every bench of the filter
-simulates palwell_gm from its extracted layout and the other blocks from their schematics with estimated
-wire loads. Least and greatest are taken over the three corners, the row's own settings and, for a
-mismatch row, its 30 samples. Typical is the typical corner at the row's own settings, and is left blank
-for a mismatch row. The status is the one that `signoff` gave.
+b969314 on 2026-12-24, which took 28.6 min on 8 cores. `signoff run` ended in SIGNOFF PASS on both
+configurations: `signoff/palwell.toml` (the filter, 37 of 37 rows, all three planted circuit faults caught)
+and `signoff/palwell_gm.toml` (the drawn core alone, with DRC, LVS and extraction). The commits after it
+change no cell: they list the longest runs' rows first and give the DAC bench more operating-point guesses,
+to leave CI more room under 30 minutes (`doc/notes/mode-benches.md`). Every bench of the filter simulates palwell_gm
+from its extracted layout and the other blocks from their schematics with estimated wire loads. Least and
+greatest are taken over the three corners, the row's own settings, the runs of a bench that runs several
+times and, for a mismatch row, its 30 samples. Typical is the typical corner at the row's own settings,
+the worst against the limit where a bench runs several times there, and is left blank for a mismatch row.
+The status is the one that `signoff` gave.
 
 <!-- rows: begin -->
-Written by `python3 doc/rows.py` from the clean-clone run of .ci/run on commit 1eac1fa on 2026-12-24.
+Written by `python3 doc/rows.py` from the clean-clone run of .ci/run on commit b969314 on 2026-12-24.
 
 | Row | Limit | Least | Typical | Greatest | Unit | From | Status |
 |---|---|---|---|---|---|---|---|
 | linear_range | at least 150 | 193.3 | 206.8 | 228.6 | mV | extracted palwell_gm, other blocks schematic | pass |
 | linear_range_stretch | at least 200 (stretch) | 193.3 | 206.8 | 228.6 | mV | extracted palwell_gm, other blocks schematic | missed (stretch) |
-| thd | at most -35 | -64.83 | -62.88 | -61.5 | dBc | extracted palwell_gm, other blocks schematic | pass |
-| thd_stretch | at most -40 (stretch) | -64.83 | -62.88 | -61.5 | dBc | extracted palwell_gm, other blocks schematic | met (stretch) |
-| well_bias | at least 0 | 230.5 | 272.6 | 337.7 | mV | extracted palwell_gm, other blocks schematic | pass |
-| corner_supply | at most 3 | 0.509 | 0.509 | 0.789 | % | extracted palwell_gm, other blocks schematic | pass |
-| corner_temperature | at most 10 | 1.039 | 1.039 | 1.385 | % | extracted palwell_gm, other blocks schematic | pass |
-| corner_untrimmed | none (stretch) | 2.612 | 2.612 | 12.38 | % | extracted palwell_gm, other blocks schematic | measured (stretch) |
-| noise | at most 200 | 84.59 | 85.89 | 89.12 | uV | extracted palwell_gm, other blocks schematic | pass |
-| offset | at most 10 | 5.034 | 5.034 | 5.034 | mV | extracted palwell_gm, other blocks schematic | pass |
-| power | at most 10 | 4.765 | 4.765 | 4.765 | uW | extracted palwell_gm, other blocks schematic | pass |
-| model_corner | at most 3 | 0.682 | 0.779 | 0.779 | % | model fitted to extracted palwell_gm | pass |
-| function | at least 18 | 22.79 | 25.29 | 27.65 | dB | extracted palwell_gm, other blocks schematic | pass |
-| function_typical | 22 to 26 | 25.29 | 25.29 | 25.29 | dB | extracted palwell_gm, other blocks schematic | pass |
-| stability | at most 10 | 4.32 | 4.35 | 4.39 | % | extracted palwell_gm, other blocks schematic | pass |
+| thd | at most -35 | -65.63 | -63.11 | -61.69 | dBc | extracted palwell_gm, other blocks schematic | pass |
+| thd_stretch | at most -40 (stretch) | -65.63 | -63.11 | -61.69 | dBc | extracted palwell_gm, other blocks schematic | met (stretch) |
+| well_bias | at least 0 | 230.4 | 272.5 | 337.4 | mV | extracted palwell_gm, other blocks schematic | pass |
+| corner_supply | at most 3 | 0.505 | 0.505 | 0.774 | % | extracted palwell_gm, other blocks schematic | pass |
+| corner_temperature | at most 10 | 1.039 | 1.039 | 1.369 | % | extracted palwell_gm, other blocks schematic | pass |
+| corner_untrimmed | none (stretch) | 2.617 | 2.617 | 12.4 | % | extracted palwell_gm, other blocks schematic | measured (stretch) |
+| noise | at most 200 | 86.38 | 87.1 | 89.68 | uV | extracted palwell_gm, other blocks schematic | pass |
+| offset | at most 10 | 4.617 | 4.617 | 4.617 | mV | extracted palwell_gm, other blocks schematic | pass |
+| power | at most 10 | 4.763 | 4.763 | 4.763 | uW | extracted palwell_gm, other blocks schematic | pass |
+| model_corner | at most 3 | 0.671 | 0.744 | 0.744 | % | model fitted to extracted palwell_gm | pass |
+| function | at least 18 | 22.85 | 25.3 | 27.65 | dB | extracted palwell_gm, other blocks schematic | pass |
+| function_typical | 22 to 26 | 25.3 | 25.3 | 25.3 | dB | extracted palwell_gm, other blocks schematic | pass |
+| stability | at most 10 | 4.38 | 4.38 | 4.42 | % | extracted palwell_gm, other blocks schematic | pass |
 | servo_stability | at most 10 | 0 | 0 | 0 | % | extracted palwell_gm, other blocks schematic | pass |
-| well_bias_hf | at least 0 | 143.7 | 181.6 | 246.9 | mV | extracted palwell_gm, other blocks schematic | pass |
-| well_bias_hf_hot_low_supply | at least 0 | 203.7 | 221.5 | 246.9 | mV | extracted palwell_gm, other blocks schematic | pass |
-| well_bias_hf_top_code | at least 0 | 143 | 183.8 | 251.2 | mV | extracted palwell_gm, other blocks schematic | pass |
-| thd_hot_low_supply | at most -35 | -63.09 | -62.1 | -60.2 | dBc | extracted palwell_gm, other blocks schematic | pass |
-| thd_hot_low_supply_stretch | at most -40 (stretch) | -63.09 | -62.1 | -60.2 | dBc | extracted palwell_gm, other blocks schematic | met (stretch) |
-| well_bias_hot_low_supply | at least 0 | 294.5 | 314.2 | 337.5 | mV | extracted palwell_gm, other blocks schematic | pass |
-| linear_range_mismatch | at least 150 | 162.8 |  | 227.8 | mV | extracted palwell_gm, other blocks schematic | pass |
-| servo_range | 0.6 to 1.4 | 0.855 | 0.902 | 0.997 | V | extracted palwell_gm, other blocks schematic | pass |
-| pair_spacing | 1.2 to 1.5 | 1.367 | 1.377 | 1.378 |  | extracted palwell_gm, other blocks schematic | pass |
-| pair_spacing_spread | at most 10 | 2.945 | 3.059 | 3.466 | % | extracted palwell_gm, other blocks schematic | pass |
+| wakeup_time | at most 1000 | 207.2 | 288.4 | 288.4 | us | extracted palwell_gm, other blocks schematic | pass |
+| wakeup_well_bias | at least 0 | 230.4 | 272.5 | 337.4 | mV | extracted palwell_gm, other blocks schematic | pass |
+| powerup_well_bias | at least 0 | 35 | 53.9 | 237.7 | mV | extracted palwell_gm, other blocks schematic | pass |
+| well_bias_hf | at least 0 | 143.8 | 181.7 | 247.1 | mV | extracted palwell_gm, other blocks schematic | pass |
+| well_bias_hf_hot_low_supply | at least 0 | 203.8 | 221.6 | 247 | mV | extracted palwell_gm, other blocks schematic | pass |
+| well_bias_hf_top_code | at least 0 | 143.1 | 183.7 | 250.9 | mV | extracted palwell_gm, other blocks schematic | pass |
+| overload_recovery | at most 500 | 247.8 | 404.6 | 452.5 | us | extracted palwell_gm, other blocks schematic | pass |
+| overload_well_bias | at least 0 | 154.7 | 179.9 | 337.4 | mV | extracted palwell_gm, other blocks schematic | pass |
 | trim_low_end | 0.734 to 0.766 | 0.7423 | 0.7427 | 0.7435 |  | extracted palwell_gm, other blocks schematic | pass |
 | trim_high_end | 1.234 to 1.266 | 1.24 | 1.242 | 1.242 |  | extracted palwell_gm, other blocks schematic | pass |
-| trim_weights | at most 10 | 0.0891 | 0.0891 | 0.1253 | % | extracted palwell_gm, other blocks schematic | pass |
-| trim_monotonic | at least 0.5 | 0.9937 | 0.9938 | 0.9982 |  | extracted palwell_gm, other blocks schematic | pass |
-| trim_ratio | at most 2 | 0.2227 | 0.5536 | 0.7398 | % | extracted palwell_gm, other blocks schematic | pass |
+| trim_weights | at most 10 | 0.082 | 0.082 | 0.1223 | % | extracted palwell_gm, other blocks schematic | pass |
+| trim_monotonic | at least 0.5 | 0.9937 | 0.9938 | 0.9986 |  | extracted palwell_gm, other blocks schematic | pass |
+| trim_ratio | at most 2 | 0.2228 | 0.5538 | 0.7399 | % | extracted palwell_gm, other blocks schematic | pass |
+| thd_hot_low_supply | at most -35 | -61.98 | -61.17 | -59.27 | dBc | extracted palwell_gm, other blocks schematic | pass |
+| thd_hot_low_supply_stretch | at most -40 (stretch) | -61.98 | -61.17 | -59.27 | dBc | extracted palwell_gm, other blocks schematic | met (stretch) |
+| well_bias_hot_low_supply | at least 0 | 294.4 | 314.1 | 337.1 | mV | extracted palwell_gm, other blocks schematic | pass |
+| linear_range_mismatch | at least 150 | 167.9 |  | 225.7 | mV | extracted palwell_gm, other blocks schematic | pass |
+| servo_range | 0.6 to 1.4 | 0.862 | 0.921 | 1.062 | V | extracted palwell_gm, other blocks schematic | pass |
+| pair_spacing | 1.2 to 1.5 | 1.367 | 1.377 | 1.378 |  | extracted palwell_gm, other blocks schematic | pass |
+| pair_spacing_spread | at most 10 | 2.945 | 3.058 | 3.464 | % | extracted palwell_gm, other blocks schematic | pass |
 | rhigh_noise | at least 5 | 9.779 | 11.1 | 12.21 | uV | extracted palwell_gm, other blocks schematic | pass |
 | model_offset_spread | at most 10 | 0.73 | 0.83 | 1 | % | model fitted to extracted palwell_gm | pass |
 | model_spacing | 1.2 to 1.5 | 1.282 | 1.308 | 1.313 |  | model fitted to extracted palwell_gm | pass |
+| standby | at most 10 | 0.039 | 0.072 | 0.268 | nA | extracted palwell_gm, other blocks schematic | pass |
+| standby_well_bias | at least 0 | 1462 | 1697 | 1953 | mV | extracted palwell_gm, other blocks schematic | pass |
 | linear_range | at least 150 | 193.3 | 206.8 | 228.6 | mV | extracted palwell_gm alone | pass |
 | latchup_tie_distance | at most 20 | 4.6 | 4.6 | 4.6 | um | drawn layout | pass |
 | wide_line_space | at least 1 | 1.25 | 1.25 | 1.25 |  | drawn layout | pass |
 | pair_separation_spread | at most 0.1 | 0 | 0 | 0 | um | drawn layout | pass |
 <!-- rows: end -->
 
-The trim bench chose code 18 at typical, 26 at slow_cold and 11 at fast_hot. The rejection rows hold after
-either power-up order, which give the same figure. The planted faults are caught: a wrong bit weight in the
-trim DAC by `trim_weights`, two well taps of one pair swapped in schematic and layout alike by
-`model_offset_spread`, and a pair well merged with its neighbour in the layout by LVS.
+In the run on b969314 the trim bench chose code 18 at typical, 25 at slow_cold and 10 at fast_hot. The
+rejection rows hold after either power-up order, which give the same figure. The planted faults are caught:
+a wrong bit weight in the trim DAC by `trim_weights`, two well taps of one pair swapped in schematic and
+layout alike by `model_offset_spread`, a ladder foot follower's drain switch left out by `standby`, and a
+pair well merged with its neighbour in the layout by LVS.
 
 ## Beyond the rows
 
@@ -215,8 +225,8 @@ it gives agrees with the transistors within 3 %.
 
 The `power` row is judged at typical only, as the specification states power there. The other two corners
 are given for supply planning. Power is highest at fast_hot, where the PTAT bias is 14 % above its 27 C value
-and the supply is 3.6 V. The row table's 4.765 uW, from the CI run on 1eac1fa, is the same run at typical as
-the record's 4.77 uW.
+and the supply is 3.6 V. The row table's 4.763 uW, from the CI run on b969314, is the same bench at typical as the
+record's 4.77 uW, run on the cells of commit bccd666.
 
 The tones run powers up with IBIAS 200 us after VDD and then applies tones of 50 mV amplitude at 1, 20 and
 100 kHz together. Each rejection is the gain at 1 kHz over the gain at the higher tone, both taken over the
@@ -272,13 +282,13 @@ Each pair steers its tail current between the two drains as tanh((V+ - V- - d)/w
 come from the well difference of each pair. The pairs bench takes the five pairs of one transconductor apart
 on the real bias, ladder and servo. It gives a single pair's transfer width w (the tail current over twice
 the steepest slope) and the mean gap between neighbouring balance points. These figures come from the CI run
-on 1eac1fa above, with palwell_gm extracted.
+on b969314 above, with palwell_gm extracted.
 
 | Corner | w | Spacing | Spacing / w | Spread |
 |---|---|---|---|---|
 | typical | 89.8 mV | 123.7 mV | 1.377 | 3.1 % |
 | slow_cold | 82.7 mV | 114.0 mV | 1.378 | 2.9 % |
-| fast_hot | 101.7 mV | 139.1 mV | 1.367 | 3.5 % |
+| fast_hot | 101.7 mV | 139.0 mV | 1.367 | 3.5 % |
 
 ### Behavioural model
 
@@ -406,22 +416,80 @@ agrees at typical and slow_cold only because the largest harmonic of each has ab
 transistor levels below about -100 dBc come from runs at the sign-off tolerances and were not checked at a
 finer step. The model gives neither the shape nor the levels of the spectrum at any corner.
 
-## Power-up
+## Modes
 
-The response bench powers up twice at every corner: with IBIAS arriving 200 us after VDD, and with VDD and
-IBIAS ramped together over 1 ms. It prints `powerup_margin_mv`, the least reverse bias of any pair source or
-drain against its well, and of each follower drain, up to the start of the tones. In the CI run on 1eac1fa
-(palwell_gm extracted) it was -299 and -202 mV at typical, -353 and -264 mV at slow_cold, and -222 and
--109 mV at fast_hot, each time at the source of gm1's pair 2 against W2N.
+### Power-down
 
-So a pair junction does go forward during power-up. It happens before the bias is up. With no ladder current
-the wells sit near ground, while the pair sources, whose tails are off, float up to 0.4 V through the tails'
-leakage and gate coupling. A pair source is fed only by its own tail, so the current through that junction
-can never exceed the tail current, about 10 nA at the mid code at typical and about 14 nA at most (code 31
-at fast_hot), which are the figures measured before the tails were raised by 11 %, scaled by that. Before
-the bias turns on it is the tail's leakage. In the runs on 1beb813 the margin turned positive as the bias
-came up and stayed positive to the end of power-up; this was not read again in the run on 1eac1fa. The
-well-bias rows hold the margin in operation.
+PD high stops every current of the filter. The pin drives four gates only: the inverter that makes PDB, the
+nMOS that pulls VBN to VSS and the nMOS that holds VOUT near VSS. The IBIAS pin is opened from its diode by a
+series switch rather than sunk, so the outside source runs into its compliance and stops. With VBN at VSS
+every VBN copy is off, so the trim branches and the tails carry only leakage, and VBF is pulled to VDD. The release
+detector's EN falls, so W2P goes to VDD and the drain switches of the two ladder feet open. The string then carries no
+current and every tap follows W2P to VDD, so every pair junction is reverse-biased whatever VIN, V1 and OUTF
+do. The correction branch returns through a VBN copy, so it is open too and VLG keeps its charge for the
+wake-up. V1 and OUTF hold their charge on C1 and C2.
+
+The powerdown bench holds PD high, sweeps VIN from 0 to VDD and starts V1 and OUTF at 0, 0.9 V and VDD - 1 V.
+The standby current counts the VDD pin and the IBIAS pin together, from 0.2 ms on, and is the largest value
+over the sweep. The benches feed IBIAS from a cascoded pMOS mirror from VDD, which runs into its compliance
+when the pin opens.
+
+### Release and power-up
+
+DET, in the bias cell, is coupled to VDD by 0.1 pF, so it rises with VDD at power-up, and PD holds it at VDD.
+Only a VBN copy discharges it, so EN (DET inverted) stays low, holding the wells at VDD, until IBIAS flows
+into the VBN diode. With no IBIAS the tails carry only leakage, and their sources stay below the wells. The plan's release at 60 % of the ladder current could not be built,
+because ngspice found no operating point with EN inside the servo's loop (`doc/notes/bias-detector.md`). DC
+sweeps of IBIAS show that the tails and the ladder, both VBN copies, keep the pair margin at or above 0 from
+10 % of IBIAS up with VLG at 0, at slow_cold and fast_hot.
+
+The wakeup bench lets PD fall after 0.3 ms high, with a 300 mVpp, 1 kHz tone running, and takes the wake-up
+time from PD falling until the output stays within 1 % of the amplitude of the tone fitted over the last
+0.5 ms. It then powers up with IBIAS 200 us after VDD, and with VDD and IBIAS ramped together over 1 ms,
+and gives the least pair junction margin from VDD at 3.0 V on. The response bench keeps its own two power-up
+orders and prints `powerup_margin_mv` over every junction from VDD at 3.0 V to the start of its tones.
+
+### Overload
+
+The servo's correction returns through a 72-finger VBN copy, 1.3 IBIAS, in triode at the 0.25 to 1.04 IBIAS
+that the corners need, so the ladder can not exceed 3.6 IBIAS. An input held at VDD presses the ladder
+against VDD, which collapses the tap spacing and would wind VLG up. A clamp prevents it: a pMOS with its
+source on W2P and its gate on TOPG conducts once the top mirror leaves saturation, and ten times its current,
+less a 3.6 nA offset, is drawn from V1 and OUTF. V1 and OUTF then park near the top of the input range, the
+spacing stays standing and they slew back sooner. At 300 mVpp the clamp is off at every corner and at 3.0 V
+and 70 C. The attempts that led to it are in `doc/notes/overload-recovery.md`.
+
+The overload bench holds VIN at VDD for 1 ms, releases it into the tone, holds it at VSS for 1 ms and releases
+it again. The recovery time runs from each release until VOUT stays within 1 mV of the tone fitted over the
+last 0.5 ms of its 1 ms segment.
+
+### Figures
+
+Every figure below comes from the clean-clone run of `.ci/run` on commit b969314 on 2026-12-24 (palwell_gm
+extracted, the other blocks schematic, mid code, no mismatch), read from each run's `post.log`. Where a
+bench prints a figure once per run, the cell gives each run in the bench's order.
+
+| Figure | Runs | typical | slow_cold | fast_hot | Row |
+|---|---|---|---|---|---|
+| current from VDD and IBIAS with PD high, nA | V1 and OUTF from 0, 0.9 V, VDD - 1 V | 0.047, 0.065, 0.072 | 0.039, 0.044, 0.061 | 0.246, 0.268, 0.268 | standby, at most 10 |
+| least pair reverse bias with PD high, mV | the same | 1733.5, 1697.2, 1708.6 | 1494.6, 1462.2, 1463.6 | 1952.8, 1918.0, 1942.5 | standby_well_bias, at least 0 |
+| wake-up time, us | PD falling, tone running | 288.4 | 207.2 | 265.3 | wakeup_time, at most 1000 |
+| least pair reverse bias from PD falling, mV | the same | 272.5 | 230.4 | 337.4 | wakeup_well_bias, at least 0 |
+| least pair reverse bias from VDD at 3.0 V, mV | IBIAS 200 us late; both ramped over 1 ms | 53.9, 120.5 | 67.5, 129.9 | 35.0, 237.7 | powerup_well_bias, at least 0 |
+| the response bench's `powerup_margin_mv`, mV | IBIAS 200 us late; both ramped over 1 ms | 4.2, 130.3 | 3.9, 150.1 | 4.8, 245.9 | none (datasheet) |
+| recovery time, us | release from VDD; from VSS | 263.9, 404.6 | 278.9, 452.5 | 247.8, 321.4 | overload_recovery, at most 500 |
+| least pair reverse bias from 100 us after release, mV | the same | 272.5, 179.9 | 230.4, 154.7 | 337.4, 233.0 | overload_well_bias, at least 0 |
+| peak ladder current after release, nA | the same | 256.7, 208.4 | 183.7, 140.8 | 414.6, 355.3 | none (printed) |
+| peak W1P - W1N after release, mV | the same | 352.7, 309.6 | 311.5, 280.5 | 409.9, 359.0 | none (printed) |
+| settled W1P - W1N, mV | the same | 304.1, 304.1 | 269.5, 269.5 | 358.3, 358.2 | none (printed) |
+
+The least reverse bias of the response bench's power-up is at the follower's drain (VOUT) in the run with
+IBIAS late, 3.9 mV at slow_cold, and at gm1's pair source SM2 against W2N in the run with both ramped. The
+least margin of the wakeup and overload benches from 100 us after release, and with the tone running, is
+the same figure as the well_bias row at each corner: the tone's own peak sets it. The modes were run at the
+three corners only, at the mid code, and with no mismatch.
+
+The behavioural model has no PD pin and holds none of these modes.
 
 ## Layout
 
@@ -496,8 +564,8 @@ with palwell_gm extracted.
 - The stretch linear range of ±200 mV is missed at slow_cold. The best figure is 193.3 mV there, after the
   recorded attempts (`doc/notes/gm-tilt-common-mode.md` and `doc/notes/linear-range-mismatch.md`). The remaining tilt of gm comes from the servo
   replica on OUTF. The stretch row gates nothing and is printed in every run.
-- The linear range in the mismatch run is 162.8 mV in the worst of 30 samples at slow_cold and 175.7 mV at
-  typical. Mismatch is not run at fast_hot, where the nominal range is widest.
+- The linear range in the mismatch run is 167.9 mV in the worst of 30 samples at slow_cold and 180.4 mV at
+  typical (the run on b969314). Mismatch is not run at fast_hot, where the nominal range is widest.
 - The mode rows were run at the three corners only, at the mid code, with no mismatch, and not at the
   crossings of `make crossings`. An IBIAS that arrives before VDD from another supply was not simulated: the
   benches' bias mirror runs from VDD.
@@ -518,7 +586,9 @@ with palwell_gm extracted.
 - Mismatch runs use 30 fixed-seed samples: the offset row at typical, and the linear range at typical and
   slow_cold. The mode benches have no mismatch run.
 - No resistive output load was simulated.
-- The figures beyond the rows are at the mid code with no mismatch. The IBIAS pin was read at the nominal
+- The figures beyond the rows and the datasheet records were made on the cells of commit bccd666, before
+  the power-down switches, the release detector, the correction's cap and the overload clamp, and were not
+  made again. The figures beyond the rows are at the mid code with no mismatch. The IBIAS pin was read at the nominal
   PTAT current only, so its voltage over a range of bias currents was not run.
 - The list of kit libraries was checked once, at typical with palwell_gm as schematic.
 - The design holds no logic, so there is no RTL, no logic bench and no OpenROAD flow.

@@ -20,3 +20,27 @@ on the working tree before commit 7f8021b.
 - In the first PD pulse of the wakeup bench VDD and IBIAS ramped from zero, so the run began with a power-up
   and not from normal operation. Fix: the wake run starts from the operating point, and only the two
   power-up runs start cold.
+
+## The DAC bench's time (after commit b969314)
+
+CI's clean-clone run of commit b969314 took 28.6 min (1718 s), close to the 30 minutes that the issue
+allows; the filter's rows took 1168 s and its planted faults 512 s. The DAC bench at slow_cold took 376 s (and 510 s again in the trim_weight fault): each of its 32 operating points
+needed ngspice's dynamic gmin stepping, about 12 s each. Three attempts, each run on four codes at
+slow_cold from the deck that CI had written:
+
+- A DC sweep of one code voltage, the trim pins made from it by behavioural sources, took 5 min 22 s for the
+  32 codes and gave code 5 a tail current of 0.12 nA against 7.2 nA beside it, so the trim_monotonic and
+  trim_ratio rows missed. Not kept.
+- ngspice's true gmin stepping (`gminsteps=3` or `30`) and source stepping alone (`gminsteps=0`) each
+  took longer and reached a second solution, VBT at 2.657 V against 2.029 V, with VBN at 51 mV and the
+  release detector off. It is not a state of the circuit: ammeters on every device at VBN show 80.8 nA
+  flowing into the trim cell's gates and 2.87 nA into each of two 55-finger gates at 51 mV, against
+  1e-16 A or less in the other solution. It is the same false state that the transient operating point
+  found in the first fault above. Not kept.
+- Guesses for the IBIAS switch's two ends, the detector's inverters, the mirror's output cascode and the two
+  tail lines cut four codes from 74.5 s to 33.2 s, with the same VBT at every code to 10 uV. Kept, in
+  `benches/dac.sp`. Guesses for every node of the trim and transconductor stacks, taken from a solved
+  point, cut them to 7.1 s, but hold some 200 levels of one corner, and were not kept.
+
+The rows that read the longest runs are also listed first among the project's rows in `signoff/palwell.toml`,
+since CI started the benches in the order of the rows that read them.
