@@ -78,7 +78,9 @@ The last full check is one run of `.ci/run` with an empty HOME on a clean clone 
 all 37 rows met at their corners, among them the seven rows of power-down, wake-up, power-up and overload,
 and all three planted circuit faults caught; `signoff run signoff/palwell_gm.toml` ended in SIGNOFF PASS,
 with DRC, LVS, extraction, its 5 spec items and the layout fault. pytest passed 193 cases. The results
-table names that run. The commits after it change no cell (`doc/notes/mode-benches.md`). The linear range
+table names that run. The commits after it change no cell (`doc/notes/mode-benches.md`); a second
+clean-clone run, on c7da708 on 2026-12-25, took 20.6 min (the filter's rows 919 s, its faults 281 s),
+ended in SIGNOFF PASS on both configurations and gave the same figures in every row. The linear range
 in the worst of 30 mismatch samples is 167.9 mV at slow_cold, and the model's corner agrees with the
 transistors within 0.67 to 0.74 %.
 

@@ -124,7 +124,9 @@ b969314 on 2026-12-24, which took 28.6 min on 8 cores. `signoff run` ended in SI
 configurations: `signoff/palwell.toml` (the filter, 37 of 37 rows, all three planted circuit faults caught)
 and `signoff/palwell_gm.toml` (the drawn core alone, with DRC, LVS and extraction). The commits after it
 change no cell: they list the longest runs' rows first and give the DAC bench more operating-point guesses,
-to leave CI more room under 30 minutes (`doc/notes/mode-benches.md`). Every bench of the filter simulates palwell_gm
+to leave CI more room under 30 minutes (`doc/notes/mode-benches.md`). A second clean-clone run, on
+c7da708 on 2026-12-25, took 20.6 min, ended in SIGNOFF PASS on both configurations and gave the same
+figures in every row. Every bench of the filter simulates palwell_gm
 from its extracted layout and the other blocks from their schematics with estimated wire loads. Least and
 greatest are taken over the three corners, the row's own settings, the runs of a bench that runs several
 times and, for a mismatch row, its 30 samples. Typical is the typical corner at the row's own settings,
