@@ -206,12 +206,18 @@ def junctions(table):
     return rows
 
 
+def span(table, start=-math.inf, end=math.inf):
+    """The points of a table from time start to time end, as a mask; fewer than two of them fail."""
+    time = column(table, "time")
+    window = (time >= start) & (time <= end)
+    if np.count_nonzero(window) < 2:
+        raise MeasureError(f"fewer than two points between {start:.4g} and {end:.4g} s")
+    return window
+
+
 def least_reverse_bias(table, until, since=-math.inf):
     """Least well-minus-terminal voltage of any junction from time since up to time until, with its name."""
-    time = column(table, "time")
-    window = (time >= since) & (time <= until)
-    if np.count_nonzero(window) < 2:
-        raise MeasureError(f"fewer than two points between {since:.3g} and {until:.3g} s")
+    window = span(table, since, until)
     return min((np.min((well - terminal)[window]), name) for name, well, terminal in junctions(table))
 
 
@@ -367,21 +373,13 @@ def crossing_time(time, signal, level, after=-math.inf):
 
 def least_pair_margin(table, start, end=math.inf):
     """Least well-minus-source voltage of any pair device between start and end."""
-    time = column(table, "time")
-    window = (time >= start) & (time <= end)
-    if np.count_nonzero(window) < 2:
-        raise MeasureError(f"fewer than two points between {start:.4g} and {end:.4g} s")
-    return np.min(pair_margins(table)[window])
+    return np.min(pair_margins(table)[span(table, start, end)])
 
 
 def supply_current(table, start):
     """Largest current drawn from the supply pin and the IBIAS pin together, from start on."""
-    time = column(table, "time")
     current = column(table, "vip#branch") + column(table, "vib#branch")
-    window = time >= start
-    if np.count_nonzero(window) < 2:
-        raise MeasureError(f"fewer than two points after {start:.4g} s")
-    return np.max(current[window])
+    return np.max(current[span(table, start)])
 
 
 # NGSPICE
@@ -483,12 +481,12 @@ def main(argv):
             raise MeasureError("give each release and the end of its tone, in order")
         ladder, spacing = column(table, "ladder_current"), column(table, "w1p") - column(table, "w1n")
         for release, end in zip(spans[::2], spans[1::2]):
-            after = (time >= release) & (time <= end)
+            after = span(table, release, end)
             print(f"recovery_us = {settle_time(time, column(table, 'vout'), release, end, TONE_HZ, SETTLED_WINDOW, 1e-3) * 1e6:.1f}")
             print(f"well_margin_mv = {least_pair_margin(table, release + MARGIN_DELAY, end) * 1e3:.1f}")
             print(f"peak_ladder_na = {np.max(ladder[after]) * 1e9:.1f}")
             print(f"peak_spacing_mv = {np.max(spacing[after]) * 1e3:.1f}")
-            settled = (time >= end - SETTLED_WINDOW) & (time <= end)
+            settled = span(table, end - SETTLED_WINDOW, end)
             print(f"settled_spacing_mv = {np.mean(spacing[settled]) * 1e3:.1f}")
     else:
         raise MeasureError(f"unknown figure kind {kind}")
