@@ -18,30 +18,18 @@ VSRC vsrc 0 PWL(0 0 0.2m 0 0.45m {vdd})
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vin) i(VIP) i(VIB)
-+ v(xdut.w2p) v(xdut.w1p) v(xdut.w0) v(xdut.w1n) v(xdut.w2n)
+* the taps and the pair sources that the margins read; a reset drops the save list, so each run repeats it
+set pairs = ( v(xdut.w2p) v(xdut.w1p) v(xdut.w0) v(xdut.w1n) v(xdut.w2n)
 + v(xdut.xgm1.sp2) v(xdut.xgm1.sp1) v(xdut.xgm1.s0) v(xdut.xgm1.sm1) v(xdut.xgm1.sm2)
 + v(xdut.xgm2.sp2) v(xdut.xgm2.sp1) v(xdut.xgm2.s0) v(xdut.xgm2.sm1) v(xdut.xgm2.sm2)
-+ v(xdut.xgm3.sp2) v(xdut.xgm3.sp1) v(xdut.xgm3.s0) v(xdut.xgm3.sm1) v(xdut.xgm3.sm2)
-tran 2u 0.45m 0 2u
-wrdata powerdown_low.dat all
-alterparam level=1
-reset
-save v(vin) i(VIP) i(VIB)
-+ v(xdut.w2p) v(xdut.w1p) v(xdut.w0) v(xdut.w1n) v(xdut.w2n)
-+ v(xdut.xgm1.sp2) v(xdut.xgm1.sp1) v(xdut.xgm1.s0) v(xdut.xgm1.sm1) v(xdut.xgm1.sm2)
-+ v(xdut.xgm2.sp2) v(xdut.xgm2.sp1) v(xdut.xgm2.s0) v(xdut.xgm2.sm1) v(xdut.xgm2.sm2)
-+ v(xdut.xgm3.sp2) v(xdut.xgm3.sp1) v(xdut.xgm3.s0) v(xdut.xgm3.sm1) v(xdut.xgm3.sm2)
-tran 2u 0.45m 0 2u
-wrdata powerdown_mid.dat all
-alterparam level=2
-reset
-save v(vin) i(VIP) i(VIB)
-+ v(xdut.w2p) v(xdut.w1p) v(xdut.w0) v(xdut.w1n) v(xdut.w2n)
-+ v(xdut.xgm1.sp2) v(xdut.xgm1.sp1) v(xdut.xgm1.s0) v(xdut.xgm1.sm1) v(xdut.xgm1.sm2)
-+ v(xdut.xgm2.sp2) v(xdut.xgm2.sp1) v(xdut.xgm2.s0) v(xdut.xgm2.sm1) v(xdut.xgm2.sm2)
-+ v(xdut.xgm3.sp2) v(xdut.xgm3.sp1) v(xdut.xgm3.s0) v(xdut.xgm3.sm1) v(xdut.xgm3.sm2)
-tran 2u 0.45m 0 2u
-wrdata powerdown_high.dat all
++ v(xdut.xgm3.sp2) v(xdut.xgm3.sp1) v(xdut.xgm3.s0) v(xdut.xgm3.sm1) v(xdut.xgm3.sm2) )
+* level 0, 1 and 2 start V1 and OUTF at 0, 0.9 V and VDD - 1 V
+foreach level 0 1 2
+  alterparam level = $level
+  reset
+  save v(vin) i(VIP) i(VIB) $pairs
+  tran 2u 0.45m 0 2u
+  wrdata powerdown_{$level}.dat all
+end
 .endc
 .end

@@ -14,11 +14,13 @@ VLO  lo cm SIN(0 50m 1k {ttone})
 VHI  vsrc lo SIN(0 50m 20k {ttone})
 
 .control
-save v(vdd) v(vin) v(vout) v(xdut.w2p) v(xdut.w1p) v(xdut.w0) v(xdut.w1n) v(xdut.w2n)
+* what the figures read; a reset drops the save list, so the second run repeats it
+set figures = ( v(vdd) v(vin) v(vout) v(xdut.w2p) v(xdut.w1p) v(xdut.w0) v(xdut.w1n) v(xdut.w2n)
 + v(xdut.xgm1.sp2) v(xdut.xgm1.sp1) v(xdut.xgm1.s0) v(xdut.xgm1.sm1) v(xdut.xgm1.sm2) v(xdut.xgm1.dp)
 + v(xdut.xgm2.sp2) v(xdut.xgm2.sp1) v(xdut.xgm2.s0) v(xdut.xgm2.sm1) v(xdut.xgm2.sm2) v(xdut.xgm2.dp)
 + v(xdut.xgm3.sp2) v(xdut.xgm3.sp1) v(xdut.xgm3.s0) v(xdut.xgm3.sm1) v(xdut.xgm3.sm2) v(xdut.xgm3.dp)
-+ v(xdut.v1) v(xdut.outf) v(xdut.xservo.sr) v(xdut.xservo.du) v(xdut.vlg) v(xdut.xladder.fa) v(xdut.xladder.fb)
++ v(xdut.v1) v(xdut.outf) v(xdut.xservo.sr) v(xdut.xservo.du) v(xdut.vlg) v(xdut.xladder.fa) v(xdut.xladder.fb) )
+save $figures
 set wr_singlescale
 set wr_vecnames
 tran 0.5u 4m 0 1u
@@ -28,11 +30,7 @@ alterparam tbias=0
 alterparam ramp=1m
 alterparam ttone=2m
 reset
-save v(vdd) v(vin) v(vout) v(xdut.w2p) v(xdut.w1p) v(xdut.w0) v(xdut.w1n) v(xdut.w2n)
-+ v(xdut.xgm1.sp2) v(xdut.xgm1.sp1) v(xdut.xgm1.s0) v(xdut.xgm1.sm1) v(xdut.xgm1.sm2) v(xdut.xgm1.dp)
-+ v(xdut.xgm2.sp2) v(xdut.xgm2.sp1) v(xdut.xgm2.s0) v(xdut.xgm2.sm1) v(xdut.xgm2.sm2) v(xdut.xgm2.dp)
-+ v(xdut.xgm3.sp2) v(xdut.xgm3.sp1) v(xdut.xgm3.s0) v(xdut.xgm3.sm1) v(xdut.xgm3.sm2) v(xdut.xgm3.dp)
-+ v(xdut.v1) v(xdut.outf) v(xdut.xservo.sr) v(xdut.xservo.du) v(xdut.vlg) v(xdut.xladder.fa) v(xdut.xladder.fb)
+save $figures
 tran 0.5u 4.5m 0 1u
 wrdata response_slow.dat all
 .endc

@@ -16,11 +16,12 @@ VSRC vsrc cm SIN(0 150m 1k 0)
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vout) v(vdd) v(pd)
-+ v(xdut.w2p) v(xdut.w1p) v(xdut.w0) v(xdut.w1n) v(xdut.w2n)
+* the taps and the pair sources that the margins read; a reset drops the save list, so each run repeats it
+set pairs = ( v(xdut.w2p) v(xdut.w1p) v(xdut.w0) v(xdut.w1n) v(xdut.w2n)
 + v(xdut.xgm1.sp2) v(xdut.xgm1.sp1) v(xdut.xgm1.s0) v(xdut.xgm1.sm1) v(xdut.xgm1.sm2)
 + v(xdut.xgm2.sp2) v(xdut.xgm2.sp1) v(xdut.xgm2.s0) v(xdut.xgm2.sm1) v(xdut.xgm2.sm2)
-+ v(xdut.xgm3.sp2) v(xdut.xgm3.sp1) v(xdut.xgm3.s0) v(xdut.xgm3.sm1) v(xdut.xgm3.sm2)
++ v(xdut.xgm3.sp2) v(xdut.xgm3.sp1) v(xdut.xgm3.s0) v(xdut.xgm3.sm1) v(xdut.xgm3.sm2) )
+save v(vout) v(vdd) v(pd) $pairs
 tran 0.5u 1.9m 0 1u
 wrdata wakeup.dat all
 alterparam pdhigh=0
@@ -29,22 +30,14 @@ alterparam tsupply=20u
 alterparam tbias=220u
 alterparam ramp=20u
 reset
-save v(vdd)
-+ v(xdut.w2p) v(xdut.w1p) v(xdut.w0) v(xdut.w1n) v(xdut.w2n)
-+ v(xdut.xgm1.sp2) v(xdut.xgm1.sp1) v(xdut.xgm1.s0) v(xdut.xgm1.sm1) v(xdut.xgm1.sm2)
-+ v(xdut.xgm2.sp2) v(xdut.xgm2.sp1) v(xdut.xgm2.s0) v(xdut.xgm2.sm1) v(xdut.xgm2.sm2)
-+ v(xdut.xgm3.sp2) v(xdut.xgm3.sp1) v(xdut.xgm3.s0) v(xdut.xgm3.sm1) v(xdut.xgm3.sm2)
+save v(vdd) $pairs
 tran 0.5u 1.2m 0 1u
 wrdata wakeup_late_bias.dat all
 alterparam tsupply=1m
 alterparam tbias=1u
 alterparam ramp=1m
 reset
-save v(vdd)
-+ v(xdut.w2p) v(xdut.w1p) v(xdut.w0) v(xdut.w1n) v(xdut.w2n)
-+ v(xdut.xgm1.sp2) v(xdut.xgm1.sp1) v(xdut.xgm1.s0) v(xdut.xgm1.sm1) v(xdut.xgm1.sm2)
-+ v(xdut.xgm2.sp2) v(xdut.xgm2.sp1) v(xdut.xgm2.s0) v(xdut.xgm2.sm1) v(xdut.xgm2.sm2)
-+ v(xdut.xgm3.sp2) v(xdut.xgm3.sp1) v(xdut.xgm3.s0) v(xdut.xgm3.sm1) v(xdut.xgm3.sm2)
+save v(vdd) $pairs
 tran 0.5u 1.5m 0 1u
 wrdata wakeup_together.dat all
 .endc
