@@ -28,12 +28,12 @@ kit:
 	  test -f "$(PDK_ROOT)/$(KIT)/$$file" || { echo "make: no IHP SG13G2 kit under PDK_ROOT=$(PDK_ROOT): $(KIT)/$$file is missing" >&2; exit 1; }; \
 	done
 
-# drawn transconductor core, rebuilt from its script
+# drawn leaves, each rebuilt from its script
 gds: $(GDS)
 
-$(GDS): layout/palwell_gm.py layout/kit.py $(VENV)/done
+build/gds/%.gds: layout/%.py layout/draw.py layout/kit.py $(VENV)/done
 	mkdir -p $(dir $@)
-	python3 layout/palwell_gm.py $@
+	python3 layout/$*.py $@
 
 signoff: kit $(VENV)/done $(GDS)
 	signoff run $(CONFIG)

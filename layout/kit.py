@@ -9,6 +9,14 @@ METAL2 = (10, 0)
 METAL2_PIN = (10, 2)
 METAL2_TEXT = (10, 25)
 PSD = (14, 0)
+NSD = (7, 0)
+SAL_BLOCK = (28, 0)
+MIM = (36, 0)
+EXT_BLOCK = (111, 0)
+TOPMETAL1 = (126, 0)
+TOPVIA1 = (125, 0)
+POLY_RES = (128, 0)
+VMIM = (129, 0)
 VIA1 = (19, 0)
 VIA2 = (29, 0)
 METAL3 = (30, 0)
@@ -27,6 +35,7 @@ METALS = {
     "metal3": METAL3,
     "metal4": METAL4,
     "metal5": METAL5,
+    "topmetal1": TOPMETAL1,
     "topmetal2": TOPMETAL2,
 }
 
@@ -50,5 +59,6 @@ WIDE_RULES = {
     "metal3": METAL_WIDE,
     "metal4": METAL_WIDE,
     "metal5": METAL_WIDE,
+    "topmetal1": [],  # no wide-line rule on TopMetal1 (section 5.22)
     "topmetal2": [(5.0, 50.0, 5.0)],  # TM2.bR
 }

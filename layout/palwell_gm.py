@@ -1,11 +1,12 @@
 import itertools
 import sys
-from datetime import datetime
 
 import gdstk
 
-from kit import (ACTIV, CONT, CUT, END_CAP, GATE_SELECT, GATE_SPACE, GATPOLY, METAL1, METAL1_PIN, METAL1_TEXT,
-                 METAL2, METAL2_PIN, METAL2_TEXT, NWELL, PSD, THICK_OXIDE, VIA, VIA1, WELL_MARGIN, WELL_SPACE)
+from draw import (CLEAR, CUT_PITCH, DIFFUSION, GATE_CUT, GATE_REACH, RAIL, RAIL_GAP, STRIP_GAP, TRACK, TRACK_PITCH,
+                  WIRE, bar, column, cut, drop, label, rect, riser, strip_row, tie, track, write)
+from kit import (ACTIV, END_CAP, GATE_SELECT, GATE_SPACE, GATPOLY, METAL1, METAL2, NWELL, PSD, THICK_OXIDE,
+                 WELL_MARGIN, WELL_SPACE)
 
 # PAIR DEVICE
 # Each input device is PAIR_GATES gates of PAIR_W x PAIR_L in series along one Activ strip. With two, the
@@ -16,22 +17,12 @@ PAIR_GATES = 1
 
 # STRIP DEVICES
 SEGMENT_W, SEGMENT_L = 0.5, 10.0
-STRIP_PITCH = 0.75  # Gat.b1 holds between gates that share a plate too
+STRIP_PITCH = SEGMENT_W + STRIP_GAP
 TAIL_STRIPS = 40
 MIRROR_STRIPS = 8
 
 # DRAWING
-DIFFUSION = 0.34  # contact row beyond the gate: 0.07 + 0.16 + 0.11
 MIDDLE = GATE_SPACE + 0.05  # uncontacted diffusion between gates in series
-CUT_PITCH = 0.34
-GATE_REACH = 0.37  # poly past Activ on a contacted side
-GATE_CUT = 0.22  # contact centre past Activ (Cnt.e)
-WIRE = 0.26  # Metal1 riser, wide enough for Via1
-TRACK = 0.28  # Metal2 track
-TRACK_PITCH = 0.6
-RAIL = 1.0
-RAIL_GAP = 0.3
-CLEAR = 0.52  # track edge to a plate or well
 RISER_PITCH = 1.0  # DP, VSS and OUT columns at the right end
 GAP_TIE = WELL_MARGIN + WELL_SPACE / 2  # device Activ edge to the ptap between two wells
 
@@ -56,64 +47,6 @@ TAIL_PATTERN = [4, 3, 2, 1, 0, 0, 1, 2, 3, 4] * 4
 # mirror strips between the end dummies; each chain runs from its drain at the right to VSS at the left
 MIRROR_ORDER = "DOODDOOD"
 
-
-def snap(value):
-    return round(value * 200) / 200
-
-
-def rect(cell, layer, x0, y0, x1, y1):
-    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=layer[0], datatype=layer[1]))
-
-
-def cut(cell, x, y, size=CUT, layer=CONT):
-    rect(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def via(cell, x, y):
-    cut(cell, x, y, VIA, VIA1)
-
-
-# WIRES
-
-END = VIA / 2 + 0.05  # Metal past the centre of a Via1 at a line end
-
-
-def riser(cell, x, y0, y1):
-    rect(cell, METAL1, x - WIRE / 2, min(y0, y1), x + WIRE / 2, max(y0, y1))
-
-
-def bar(cell, y, x0, x1):
-    rect(cell, METAL1, min(x0, x1), y - WIRE / 2, max(x0, x1), y + WIRE / 2)
-
-
-def drop(cell, x, y_start, y_via):
-    """Metal1 riser from a pad to a Via1 centred at y_via."""
-    riser(cell, x, y_start, y_via + END if y_via > y_start else y_via - END)
-    via(cell, x, y_via)
-
-
-def column(cell, x, levels, start=None):
-    """Metal1 riser with a Via1 at every level it joins, optionally from a pad at start."""
-    ends = levels + [start] if start is not None else levels
-    riser(cell, x, min(ends) - END, max(ends) + END)
-    for level in levels:
-        via(cell, x, level)
-
-
-def track(cell, y, xs, width=TRACK):
-    rect(cell, METAL2, min(xs) - END, y - width / 2, max(xs) + END, y + width / 2)
-
-
-def label(cell, name, x, y, metal=2, width=0.5):
-    pin, text, drawn = (METAL2_PIN, METAL2_TEXT, TRACK) if metal == 2 else (METAL1_PIN, METAL1_TEXT, WIRE)
-    if metal == 1:
-        rect(cell, pin, x - drawn / 2, y - width / 2, x + drawn / 2, y + width / 2)
-    else:
-        rect(cell, pin, x - width / 2, y - drawn / 2, x + width / 2, y + drawn / 2)
-    cell.add(gdstk.Label(name, (x, y), layer=text[0], texttype=text[1]))
-
-
-# DEVICES
 
 def pair_height():
     return PAIR_GATES * PAIR_L + (PAIR_GATES - 1) * MIDDLE + 2 * DIFFUSION
@@ -182,53 +115,6 @@ def dummy_wiring(cell, x, y, pins, outside, vdd):
     rect(cell, METAL1, x - 0.45, y + 0.02, x - 0.19, bar_y)
     rect(cell, METAL1, x - 0.45, y + 0.02, pins["source_bar"] + 0.1, y + 0.28)
     column(cell, outside, [vdd - 0.21, vdd + 0.21], start=bar_y)
-
-
-def strip_row(cell, x, y, count, pmos):
-    """Row of w=0.5u l=10u hv strips under one gate plate, contacted on both sides.
-
-    The end strips are dummies with drain and source on the plate's own net, so their channel stays off
-    and their gate-to-channel capacitance is shorted out. Returns the strip centres, the pad rows and the
-    straps.
-    """
-    height = SEGMENT_L + 2 * DIFFUSION
-    right = x + (count - 1) * STRIP_PITCH + SEGMENT_W
-    bottom, top = y + 0.15, y + height - 0.15
-    centres = []
-    for index in range(count):
-        left = x + index * STRIP_PITCH
-        rect(cell, ACTIV, left, y, left + SEGMENT_W, y + height)
-        centre = left + SEGMENT_W / 2
-        for row in (bottom, top):
-            cut(cell, centre, row)
-            riser(cell, centre, row - 0.13, row + 0.13)
-        centres.append(centre)
-
-    rect(cell, GATPOLY, x - GATE_REACH, y + DIFFUSION, right + GATE_REACH, y + DIFFUSION + SEGMENT_L)
-    straps = (x - GATE_CUT, right + GATE_CUT)
-    for strap in straps:
-        for step in range(int(SEGMENT_L)):
-            cut(cell, strap, y + DIFFUSION + 0.5 + step)
-        riser(cell, strap, y + 0.02, y + height - 0.02)
-    if pmos:
-        rect(cell, PSD, x - GATE_SELECT, y - 0.18, right + GATE_SELECT, y + height + 0.18)
-
-    for strap, centre in zip(straps, (centres[0], centres[-1])):
-        for row in (bottom, top):
-            bar(cell, row, min(strap, centre) - 0.13, max(strap, centre) + 0.13)
-    return {"centres": centres, "bottom": bottom, "top": top, "straps": straps, "right": right}
-
-
-def tie(cell, x, y0, y1, substrate):
-    """Vertical tap strip 0.3 um wide with a contact every micron; a ptap carries its own pSD."""
-    rect(cell, ACTIV, x - 0.15, y0, x + 0.15, y1)
-    rows = int((y1 - y0 - 0.3) // 1.0) + 1
-    for index in range(rows):
-        cut(cell, x, y0 + 0.15 + index * 1.0)
-    riser(cell, x, y0 + 0.02, y0 + 0.28 + (rows - 1) * 1.0)
-    if substrate:
-        rect(cell, PSD, x - 0.25, y0 - 0.1, x + 0.25, y1 + 0.1)
-    return y0 + 0.15, y0 + 0.15 + (rows - 1) * 1.0
 
 
 def source_levels(spans, down, up):
@@ -423,10 +309,7 @@ def palwell_gm():
 
 
 def main(path):
-    library = gdstk.Library("palwell_gm", unit=1e-6, precision=1e-9)
-    library.add(palwell_gm())
-    # fixed stamp, so two writes give the same file
-    library.write_gds(path, timestamp=datetime(2024, 1, 1))
+    write(palwell_gm(), path)
 
 
 if __name__ == "__main__":

@@ -311,7 +311,7 @@ def spacing_figures(layers):
     return result
 
 
-def figures(cell, inputs=None, netlist=None, couplings=(), sources=(), rails=("VDD", "VSS")):
+def figures(cell, inputs=None, netlist=None, couplings=(), sources=(), rails=("VDD", "VSS"), latchup=True):
     """Every figure that could be measured, and the reasons for those that could not.
 
     A netlist whose ports differ from the layout's labels leaves no figure at all.
@@ -320,7 +320,9 @@ def figures(cell, inputs=None, netlist=None, couplings=(), sources=(), rails=("V
         ports, lines = read_subcircuit(netlist, cell.name)
         check_ports(cell, ports)
     layers = read_layers(cell)
-    measures = [lambda: latchup_figures(layers), lambda: spacing_figures(layers)]
+    measures = [lambda: spacing_figures(layers)]
+    if latchup:
+        measures.insert(0, lambda: latchup_figures(layers))
     if inputs:
         measures.append(lambda: separation_figures(cell, *inputs))
     if couplings or sources:
@@ -354,14 +356,18 @@ def main(argv=None):
                         help="nets whose extracted coupling to print, from --netlist")
     parser.add_argument("--sources", nargs="+", default=[], help="nets whose largest coupling to a rail to print")
     parser.add_argument("--rails", nargs="+", default=["VDD", "VSS"])
+    parser.add_argument("--no-diffusion", action="store_true",
+                        help="leave out LU.b for a cell that must hold no Activ at all, and fail if it does")
     arguments = parser.parse_args(argv)
     if (arguments.coupling or arguments.sources) and not arguments.netlist:
         parser.error("--coupling and --sources need --netlist")
 
     try:
         cell = read_cell(arguments.gds, arguments.cell)
+        if arguments.no_diffusion and cell.get_polygons(layer=ACTIV[0], datatype=ACTIV[1]):
+            raise LayoutError(f"{cell.name}: --no-diffusion, but the cell holds Activ")
         result, errors = figures(cell, arguments.inputs, arguments.netlist, arguments.coupling, arguments.sources,
-                                 arguments.rails)
+                                 arguments.rails, latchup=not arguments.no_diffusion)
     except LayoutError as error:
         result, errors = {}, [str(error)]
     for name, value in result.items():
