@@ -37,10 +37,4 @@ XI2N  DETC DETB VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
 XI3P  EN DETC VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
 XI3N  EN DETC VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
 
-* WIRES
-CWIB  IBIAS VSS 20f
-CWVBN VBN VSS 30f
-CWVBF VBF VSS 20f
-CWPD  PDB VSS 20f
-CWEN  EN  VSS 20f
 .ends palwell_bias
