@@ -479,12 +479,12 @@ def main(argv):
         spans = [float(word) for word in argv[3:]]
         if len(spans) < 2 or len(spans) % 2 or spans != sorted(spans):
             raise MeasureError("give each release and the end of its tone, in order")
-        ladder, spacing = column(table, "ladder_current"), column(table, "w1p") - column(table, "w1n")
+        string, spacing = column(table, "w2p") - column(table, "w2n"), column(table, "w1p") - column(table, "w1n")
         for release, end in zip(spans[::2], spans[1::2]):
             after = span(table, release, end)
             print(f"recovery_us = {settle_time(time, column(table, 'vout'), release, end, TONE_HZ, SETTLED_WINDOW, 1e-3) * 1e6:.1f}")
             print(f"well_margin_mv = {least_pair_margin(table, release + MARGIN_DELAY, end) * 1e3:.1f}")
-            print(f"peak_ladder_na = {np.max(ladder[after]) * 1e9:.1f}")
+            print(f"peak_string_mv = {np.max(string[after]) * 1e3:.1f}")
             print(f"peak_spacing_mv = {np.max(spacing[after]) * 1e3:.1f}")
             settled = span(table, end - SETTLED_WINDOW, end)
             print(f"settled_spacing_mv = {np.mean(spacing[settled]) * 1e3:.1f}")

@@ -19,9 +19,8 @@ set pairs = ( v(xdut.w2p) v(xdut.w1p) v(xdut.w0) v(xdut.w1n) v(xdut.w2n)
 + v(xdut.xgm1.sp2) v(xdut.xgm1.sp1) v(xdut.xgm1.s0) v(xdut.xgm1.sm1) v(xdut.xgm1.sm2)
 + v(xdut.xgm2.sp2) v(xdut.xgm2.sp1) v(xdut.xgm2.s0) v(xdut.xgm2.sm1) v(xdut.xgm2.sm2)
 + v(xdut.xgm3.sp2) v(xdut.xgm3.sp1) v(xdut.xgm3.s0) v(xdut.xgm3.sm1) v(xdut.xgm3.sm2) )
-save v(vout) @n.xdut.xladder.xpo.nsg13_hv_pmos[ids] $pairs
+save v(vout) $pairs
 tran 0.5u 4.2m 0 1u
-let ladder_current = @n.xdut.xladder.xpo.nsg13_hv_pmos[ids]
-wrdata overload.dat v(vout) ladder_current $pairs
+wrdata overload.dat v(vout) $pairs
 .endc
 .end

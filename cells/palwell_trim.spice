@@ -112,7 +112,4 @@ XQ44  Q43 VBN Q44 VSS sg13_hv_nmos w=16u l=10u ng=32
 XQ45  Q44 VBN Q4S VSS sg13_hv_nmos w=16u l=10u ng=32
 XQ4S  Q4S TRIM4 VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
 
-* WIRES
-CWVBT VBT VSS 60f
-CWVBQ VBQ VSS 30f
 .ends palwell_trim

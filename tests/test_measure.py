@@ -481,13 +481,13 @@ def test_command_line_overload_needs_each_release_with_its_end(tmp_path):
     time = np.linspace(0, 2e-3, 20001)
     path = tmp_path / "overload.dat"
     write_table(path, filter_table(time) | {"v(vout)": settling_tone(time, 0.5e-3, 0.3, 40e-6),
-                                            "ladder_current": np.where(time > 0.6e-3, 2e-7, 4e-7)})
+                                            "v(xdut.w2p)": np.where(time > 0.6e-3, 2.4, 2.6)})
     done = subprocess.run([sys.executable, str(ROOT / "benches/measure.py"), "overload", str(path), "0.5e-3", "2e-3"],
                           capture_output=True, text=True, check=True)
     figures = {line.split("=")[0].strip(): float(line.split("=")[1]) for line in done.stdout.splitlines()}
     assert figures["recovery_us"] == pytest.approx(40 * math.log(300), rel=0.01)
     assert figures["well_margin_mv"] == pytest.approx(300, abs=0.1)
-    assert figures["peak_ladder_na"] == pytest.approx(400, abs=0.1)
+    assert figures["peak_string_mv"] == pytest.approx(600, abs=0.1)
     assert figures["peak_spacing_mv"] == pytest.approx(200, abs=0.1)
     for spans in (["2e-3", "0.5e-3"], ["0.5e-3"]):
         failed = subprocess.run([sys.executable, str(ROOT / "benches/measure.py"), "overload", str(path), *spans],
