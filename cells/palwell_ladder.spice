@@ -60,9 +60,4 @@ XSEN  ENB EN  VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
 XSDH  SD  ENB VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
 XSCA  INA SD  VSS VSS sg13_hv_nmos w=5u l=10u ng=10
 XSCB  INB SD  VSS VSS sg13_hv_nmos w=5u l=10u ng=10
-
-* WIRES
-CWFA  FA   VSS 10f
-CWFB  FB   VSS 10f
-CWTG  TOPG VSS 10f
 .ends palwell_ladder

@@ -34,8 +34,4 @@ XNOD  NOC DU  VSS VSS sg13_hv_nmos w=1u l=10u ng=1
 * 2 pF dominant pole on VLG; the servo bench settles a 10 % IBIAS step in about 0.3 ms with no ring-back
 XCC   VLG VSS cap_cmim w=36.5u l=36.5u
 
-* WIRES
-CWSR  SR  VSS 5f
-CWDU  DU  VSS 5f
-CWLG  VLG VSS 10f
 .ends palwell_servo

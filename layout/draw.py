@@ -3,7 +3,7 @@ from datetime import datetime
 import gdstk
 
 from kit import (ACTIV, CONT, CUT, EXT_BLOCK, GATE_SELECT, GATPOLY, METAL1, METAL1_PIN, METAL1_TEXT, METAL2,
-                 METAL2_PIN, METAL2_TEXT, METAL3, METAL4, METAL5, MIM, NSD, POLY_RES, PSD, SAL_BLOCK, TEXT,
+                 METAL2_PIN, METAL2_TEXT, METAL3, METAL4, METAL5, MIM, NSD, NWELL, POLY_RES, PSD, SAL_BLOCK, TEXT,
                  THICK_OXIDE, TOPMETAL1, TOPVIA1, VIA, VIA1, VIA2, VIA3, VIA4, VMIM)
 
 # DRAWING, um
@@ -13,6 +13,11 @@ GATE_REACH = 0.37  # poly past Activ on a contacted side
 GATE_CUT = 0.22  # contact centre past Activ (Cnt.e)
 STRIP_GAP = 0.25  # Gat.b1 holds between gates that share a plate too
 STRAP_CUT, STRAP_REACH = 0.45, 0.6  # gate strap beside a contacted end strip
+WELL_TIE = 0.95  # end strip's Activ edge to the centre of the well tie beside it
+WELL_EDGE = 1.72  # end strip's Activ edge to the NWell edge past that tie
+TAP_INSET = WELL_EDGE - WELL_TIE  # well tie centre inside the NWell edge
+PTAP_GAP = 1.25  # nMOS end strip's Activ edge to a ptap centre, clear of the plate's ThickGateOx
+OXIDE_SIDE, OXIDE_END = 0.7, 0.5  # ThickGateOx past an nMOS plate's strips, at its sides and ends
 WIRE = 0.26  # Metal1 riser, wide enough for Via1
 TRACK = 0.28  # Metal2 track
 TRACK_PITCH = 0.6
@@ -210,12 +215,19 @@ def resistor_row(cell, x, y, count, length, high=True):
     return {"centres": centres, "bottom": bars[0], "top": bars[1], "pad": pad_w}
 
 
-def via_stack(cell, x, y):
-    """Via1 to Via4 stacked at (x, y), each metal pad large enough for its least area (Mn.d)."""
-    for metal in (METAL1, METAL2, METAL3, METAL4, METAL5):
-        rect(cell, metal, x - STACK_PAD / 2, y - STACK_PAD / 2, x + STACK_PAD / 2, y + STACK_PAD / 2)
-    for cut_layer in (VIA1, VIA2, VIA3, VIA4):
+def via_stack(cell, x, y, low=1, pad=STACK_PAD):
+    """Vias stacked at (x, y) from Metal`low` up to Metal5, each metal pad large enough for its least area."""
+    metals = [METAL1, METAL2, METAL3, METAL4, METAL5][low - 1:]
+    for metal in metals:
+        rect(cell, metal, x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
+    for cut_layer in [VIA1, VIA2, VIA3, VIA4][low - 1:]:
         cut(cell, x, y, VIA, cut_layer)
+
+
+def plate_lead(cell, x, y):
+    """Landing of a MIM's TopMetal1 lead at (x, y): a TopVia1 onto a Metal5 island, each sized by its rules."""
+    rect(cell, METAL5, x - ISLAND / 2, y - ISLAND / 2, x + ISLAND / 2, y + ISLAND / 2)
+    cut(cell, x, y, TOPVIA, TOPVIA1)
 
 
 def mim_taps(cell, x, y, side):
@@ -227,8 +239,7 @@ def mim_taps(cell, x, y, side):
     middle = y + side / 2
     island = x - MIM_BOTTOM - MIM_ISLAND_GAP - ISLAND / 2
     rect(cell, TOPMETAL1, island - TOPVIA / 2 - TOPVIA_ENCLOSURE, middle - TAB / 2, x, middle + TAB / 2)
-    rect(cell, METAL5, island - ISLAND / 2, middle - ISLAND / 2, island + ISLAND / 2, middle + ISLAND / 2)
-    cut(cell, island, middle, TOPVIA, TOPVIA1)
+    plate_lead(cell, island, middle)
     via_stack(cell, island, middle)
     return (island, middle), bottom
 
@@ -247,9 +258,31 @@ def mim(cell, x, y, side):
     return (x - MIM_BOTTOM, y - MIM_BOTTOM, x + side + MIM_BOTTOM, y + side + MIM_BOTTOM)
 
 
-def thick_oxide(cell, x0, y0, x1, y1):
-    """ThickGateOx past the drawn Activ by TGO.a on every side."""
-    rect(cell, THICK_OXIDE, x0 - THICK_PAST, y0 - THICK_PAST, x1 + THICK_PAST, y1 + THICK_PAST)
+def well(cell, x0, y0, x1, y1):
+    """NWell and ThickGateOx on one rectangle, as the kit's hv pMOS draws them."""
+    for layer in (NWELL, THICK_OXIDE):
+        rect(cell, layer, x0, y0, x1, y1)
+
+
+def plate_oxide(cell, x0, y0, x1, y1):
+    """ThickGateOx over an nMOS plate whose strips span x0 to x1 and y0 to y1."""
+    rect(cell, THICK_OXIDE, x0 - OXIDE_SIDE, y0 - OXIDE_END, x1 + OXIDE_SIDE, y1 + OXIDE_END)
+
+
+def chain_joins(cell, row, chain, levels, order):
+    """Series strips of a plate joined at alternate ends, from chain[0] on: neighbours by a Metal1 bar,
+    others over the Metal2 track at levels[end]. order gives the end of the first join."""
+    pads = {"bottom": row["bottom"], "top": row["top"]}
+    centres = row["centres"]
+    for index in range(len(chain) - 1):
+        end = order[index % 2]
+        a, b = chain[index], chain[index + 1]
+        if abs(b - a) == 1:
+            bar(cell, pads[end], centres[a], centres[b])
+            continue
+        for strip in (a, b):
+            drop(cell, centres[strip], pads[end], levels[end])
+        track(cell, levels[end], [centres[a], centres[b]])
 
 
 def write(cell, path):

@@ -2,9 +2,9 @@ import sys
 
 import gdstk
 
-from draw import (END, RAIL, TRACK_PITCH, bar, column, drop, label, mim, mim_taps, rect, resistor_row, riser,
-                  strip_row, tie, tie_row, track, via, write)
-from kit import METAL1, METAL2, NWELL, THICK_OXIDE, WELL_MARGIN
+from draw import (END, RAIL, TAP_INSET, TRACK_PITCH, WELL_EDGE, bar, column, drop, label, mim, mim_taps,
+                  plate_oxide, rect, resistor_row, riser, strip_row, tie, tie_row, track, via, well, write)
+from kit import METAL1, METAL2, WELL_MARGIN
 
 # VBN PLATES
 # the IBIAS diode (B), the VBF copy (F) and the detector's sink (D), 0.5/10 um fingers on one gate:
@@ -53,7 +53,7 @@ def plates(cell, x, y_low):
         strap = row["straps"][0]
         drop(cell, strap, y + PLATE_H - 0.02 if pad == "top" else y + 0.02, levels["VBN"])
         spans["VBN"].append(strap)
-        rect(cell, THICK_OXIDE, x - 0.7, y - 0.5, row["right"] + 0.7, y + PLATE_H + 0.5)
+        plate_oxide(cell, x, y, row["right"], y + PLATE_H)
         tie_y = y - 1.0 if pad == "top" else y + PLATE_H + 1.0
         xs = tie_row(cell, tie_y, x - 0.3, row["right"] + 0.3, substrate=True)
         for index in range(2, len(centres) - 2, 4):
@@ -94,7 +94,7 @@ def palwell_bias():
         width = max(n_w, p_w)
         n_dev = strip_row(cell, x, n_y, 1, pmos=False, width=n_w, length=n_l, dummies=False)
         p_dev = strip_row(cell, x, p_y, 1, pmos=True, width=p_w, length=p_l, dummies=False)
-        rect(cell, THICK_OXIDE, x - 0.7, n_y - 0.5, x + n_w + 0.7, n_y + height(n_l) + 0.5)
+        plate_oxide(cell, x, n_y, x + n_w, n_y + height(n_l))
         n_centre, p_centre = n_dev["centres"][0], p_dev["centres"][0]
 
         # sources: nMOS to VSS below, pMOS to VDD above; XSB's source is PI, taken to the resistor
@@ -158,7 +158,7 @@ def palwell_bias():
     drop(cell, diode["straps"][0], p_y + 0.02, tracks["VBF"])
     points["VBF"].append(diode["straps"][0])
     drop(cell, second, diode["top"], vdd_mid)
-    well_right = diode["right"] + 1.72
+    well_right = diode["right"] + WELL_EDGE
 
     # DETECTOR CAPACITOR
     # top plate on VDD, bottom plate on DET
@@ -174,9 +174,8 @@ def palwell_bias():
 
     # WELL
     tie_x = left - 1.0
-    for layer in (NWELL, THICK_OXIDE):
-        rect(cell, layer, tie_x - 0.77, well_y, well_right, p_y + PLATE_H + WELL_MARGIN)
-    for x_tap in (tie_x, well_right - 0.77):
+    well(cell, tie_x - TAP_INSET, well_y, well_right, p_y + PLATE_H + WELL_MARGIN)
+    for x_tap in (tie_x, well_right - TAP_INSET):
         _, high = tie(cell, x_tap, p_y, p_y + PLATE_H, substrate=False)
         drop(cell, x_tap, high, vdd_mid)
 

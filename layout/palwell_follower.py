@@ -2,13 +2,12 @@ import sys
 
 import gdstk
 
-from draw import RAIL, bar, drop, label, rect, strip_row, tie, track, write
-from kit import METAL2, NWELL, THICK_OXIDE, WELL_MARGIN, WELL_SPACE
+from draw import RAIL, TAP_INSET, WELL_EDGE, bar, drop, label, plate_oxide, rect, strip_row, tie, track, well, write
+from kit import METAL2, WELL_MARGIN, WELL_SPACE
 
 SOURCE_W, SOURCE_L, SOURCE_FINGERS = 1.0, 10.0, 5  # XPSA and XPSB, 1/10 um fingers
 SHIFT_W, SHIFT_L = 4.0, 1.0  # XPF
 SWITCH_W, SWITCH_L = 1.0, 0.5  # XPDO
-TIE_WELL = 0.77  # ntap centre inside the well edge
 WELL_PAST = 0.8  # well past the last strip on the side with no tap
 
 
@@ -24,7 +23,7 @@ def palwell_follower():
     low, _ = tie(cell, 0.0, 0.0, 2.0, substrate=True)
     drop(cell, 0.0, low, vss_mid)
     switch = strip_row(cell, 1.5, 0.0, 1, pmos=False, width=SWITCH_W, length=SWITCH_L, dummies=False)
-    rect(cell, THICK_OXIDE, 1.5 - 0.7, -0.5, switch["right"] + 0.7, SWITCH_L + 0.68 + 0.5)
+    plate_oxide(cell, 1.5, 0.0, switch["right"], SWITCH_L + 0.68)
     drop(cell, switch["centres"][0], switch["bottom"], vss_mid)
     drop(cell, switch["centres"][0], switch["top"], out_y)
     label(cell, "PD", switch["straps"][0], (switch["bottom"] + switch["top"]) / 2, metal=1, width=0.3)
@@ -32,31 +31,29 @@ def palwell_follower():
     # CURRENT SOURCE
     # XPSA and XPSB alternate along one plate on VBF; PS joins every bottom pad
     well_left = switch["right"] + 0.7 + 1.8
-    plate_x = well_left + 1.72
+    plate_x = well_left + WELL_EDGE
     source = strip_row(cell, plate_x, 0.0, 2 * SOURCE_FINGERS + 2, pmos=True, width=SOURCE_W, length=SOURCE_L)
     centres = source["centres"]
     bar(cell, source["bottom"], centres[1] - 0.47, centres[-2] + 0.47)
     for index in range(1, 2 * SOURCE_FINGERS + 1):
         drop(cell, centres[index], source["top"], vdd_mid if index % 2 else out_y)
-    _, high = tie(cell, well_left + TIE_WELL, 0.0, height, substrate=False)
-    drop(cell, well_left + TIE_WELL, high, vdd_mid)
+    _, high = tie(cell, well_left + TAP_INSET, 0.0, height, substrate=False)
+    drop(cell, well_left + TAP_INSET, high, vdd_mid)
     well_right = source["right"] + WELL_PAST
-    for layer in (NWELL, THICK_OXIDE):
-        rect(cell, layer, well_left, -WELL_MARGIN, well_right, height + WELL_MARGIN)
+    well(cell, well_left, -WELL_MARGIN, well_right, height + WELL_MARGIN)
     label(cell, "VBF", source["straps"][0], height / 2, metal=1)
 
     # LEVEL SHIFT
     # its own well on OUT, tapped beside the device
     shift_left = well_right + WELL_SPACE
-    shift_x = shift_left + 1.72
+    shift_x = shift_left + WELL_EDGE
     shift = strip_row(cell, shift_x, 0.0, 1, pmos=True, width=SHIFT_W, length=SHIFT_L, dummies=False)
     shift_top = SHIFT_L + 0.68
-    _, high = tie(cell, shift_left + TIE_WELL, 0.0, shift_top, substrate=False)
-    drop(cell, shift_left + TIE_WELL, high, out_y)
+    _, high = tie(cell, shift_left + TAP_INSET, 0.0, shift_top, substrate=False)
+    drop(cell, shift_left + TAP_INSET, high, out_y)
     drop(cell, shift["centres"][0], shift["bottom"], vss_mid)
     drop(cell, shift["centres"][0], shift["top"], out_y)
-    for layer in (NWELL, THICK_OXIDE):
-        rect(cell, layer, shift_left, -WELL_MARGIN, shift["right"] + WELL_PAST, shift_top + WELL_MARGIN)
+    well(cell, shift_left, -WELL_MARGIN, shift["right"] + WELL_PAST, shift_top + WELL_MARGIN)
     label(cell, "IN", shift["straps"][1], shift_top / 2, metal=1, width=0.3)
 
     # ROUTING

@@ -4,9 +4,9 @@ import sys
 import gdstk
 
 from draw import (CLEAR, CUT_PITCH, DIFFUSION, GATE_CUT, GATE_REACH, RAIL, RAIL_GAP, STRIP_GAP, TRACK, TRACK_PITCH,
-                  WIRE, bar, column, cut, drop, label, rect, riser, strip_row, tie, track, write)
-from kit import (ACTIV, END_CAP, GATE_SELECT, GATE_SPACE, GATPOLY, METAL1, METAL2, NWELL, PSD, THICK_OXIDE,
-                 WELL_MARGIN, WELL_SPACE)
+                  WELL_EDGE, WELL_TIE, WIRE, bar, chain_joins, column, cut, drop, label, plate_oxide, rect, riser,
+                  strip_row, tie, track, well, write)
+from kit import ACTIV, END_CAP, GATE_SELECT, GATE_SPACE, GATPOLY, METAL1, METAL2, PSD, WELL_MARGIN, WELL_SPACE
 
 # PAIR DEVICE
 # Each input device is PAIR_GATES gates of PAIR_W x PAIR_L in series along one Activ strip. With two, the
@@ -92,8 +92,7 @@ def pair_device(cell, x, y, dummy=False):
         bar(cell, tap_y, left, left + 0.6)
 
     top = tap_y + 0.2 + WELL_MARGIN
-    for layer in (NWELL, THICK_OXIDE):
-        rect(cell, layer, x - WELL_MARGIN, y - WELL_MARGIN, x + PAIR_W + WELL_MARGIN, top)
+    well(cell, x - WELL_MARGIN, y - WELL_MARGIN, x + PAIR_W + WELL_MARGIN, top)
 
     centre = x + PAIR_W / 2
     return {
@@ -174,7 +173,7 @@ def palwell_gm():
     mirror_ptap = dp_x - RISER_PITCH
     mirror_right = mirror_ptap - 0.55 - 0.7
     mirror_x = mirror_right - (MIRROR_STRIPS + 1) * STRIP_PITCH - SEGMENT_W
-    tail_well_right = tail_x + (TAIL_STRIPS + 1) * STRIP_PITCH + SEGMENT_W + 1.72
+    tail_well_right = tail_x + (TAIL_STRIPS + 1) * STRIP_PITCH + SEGMENT_W + WELL_EDGE
     if mirror_x - 0.7 - 0.55 - 0.15 < tail_well_right + 0.27:
         raise ValueError("the mirror does not fit between the tail well and the DP column")
 
@@ -243,29 +242,18 @@ def palwell_gm():
     label(cell, "VBT", left_strap, plate_y + strip_height / 2, metal=1)
 
     # tail NWell on VDD, tied on both sides
-    for x in (tail_x - 0.95, tails["right"] + 0.95):
+    for x in (tail_x - WELL_TIE, tails["right"] + WELL_TIE):
         _, high = tie(cell, x, plate_y, plate_top, substrate=False)
         drop(cell, x, high, vdd_mid)
-    for layer in (NWELL, THICK_OXIDE):
-        rect(cell, layer, tail_x - 1.72, plate_y - WELL_MARGIN, tail_well_right, plate_top + WELL_MARGIN)
+    well(cell, tail_x - WELL_EDGE, plate_y - WELL_MARGIN, tail_well_right, plate_top + WELL_MARGIN)
 
     # MIRROR
     mirror = strip_row(cell, mirror_x, plate_y, MIRROR_STRIPS + 2, pmos=False)
-    rect(cell, THICK_OXIDE, mirror_x - 0.7, plate_y - 0.5, mirror["right"] + 0.7, plate_top + 0.5)
+    plate_oxide(cell, mirror_x, plate_y, mirror["right"], plate_top)
     centres = mirror["centres"]
     chains = [[index + 1 for index, kind in enumerate(MIRROR_ORDER) if kind == name][::-1] for name in "DO"]
-    mirror_pads = {"bottom": mirror["bottom"], "top": mirror["top"]}
     for chain in chains:
-        for index in range(3):
-            end = "top" if index % 2 == 0 else "bottom"
-            a, b = chain[index], chain[index + 1]
-            if a - b == 1:
-                bar(cell, mirror_pads[end], centres[a], centres[b])
-                continue
-            level = upper[0] if end == "top" else lower[0]
-            for strip in (a, b):
-                drop(cell, centres[strip], mirror_pads[end], level)
-            track(cell, level, [centres[a], centres[b]])
+        chain_joins(cell, mirror, chain, {"top": upper[0], "bottom": lower[0]}, ("top", "bottom"))
         drop(cell, centres[chain[-1]], mirror["bottom"], vss_mid)
 
     # DP on the diode drain and the right strap, OUT on the output drain, VSS between them

@@ -2,9 +2,10 @@ import sys
 
 import gdstk
 
-from draw import (DIFFUSION, RAIL, RAIL_GAP, STRIP_GAP, TRACK_PITCH, WIRE, bar, column, drop, label, rect, riser,
-                  strip_row, tie, tie_row, track, via, write)
-from kit import METAL2, NWELL, THICK_OXIDE, WELL_MARGIN
+from draw import (DIFFUSION, OXIDE_SIDE, PTAP_GAP, RAIL, RAIL_GAP, STRIP_GAP, TAP_INSET, TRACK_PITCH, WELL_TIE,
+                  WIRE, bar, column, drop, label, plate_oxide, rect, riser, strip_row, tie, tie_row, track, via, well,
+                  write)
+from kit import METAL2, WELL_MARGIN
 
 # FINGERS
 FINGER_W, FINGER_L = 0.5, 10.0
@@ -26,10 +27,6 @@ SWITCH_GATES = {"F": "VDD", "4": "TRIM4", "3": "TRIM3", "2": "TRIM2", "1": "TRIM
 PLATE_PAIRS = [22, 22, 22, 23, 22, 22, 22]
 
 # DRAWING
-OXIDE_SIDE, OXIDE_END = 0.7, 0.5  # ThickGateOx past an nMOS plate
-PLATE_TIE = 1.25  # plate Activ edge to the centre of the ptap beside it
-WELL_TIE = 0.95  # pMOS plate Activ edge to the centre of the ntap beside it
-TAP_EDGE = 0.15 + WELL_MARGIN  # ntap centre to the NWell edge
 WELL_GAP = 2.0  # NWell edge to the first nMOS plate
 SWITCH_GAP = 1.1
 SWITCH_CLEAR = 2.5  # last switch Activ to the first array plate, past the switch oxide and the end ptap
@@ -89,10 +86,10 @@ def palwell_trim():
             lines = "TQ" if index <= centre else "QT"
             owners += [line + sequence[index] for line in lines]
         plates.append((x, [None] + owners + [None]))
-        x += plate_width(len(owners) + 2, FINGER_W) + 2 * PLATE_TIE
+        x += plate_width(len(owners) + 2, FINGER_W) + 2 * PTAP_GAP
         first += pairs
-    array_right = x - 2 * PLATE_TIE
-    right_edge = array_right + PLATE_TIE + 0.5
+    array_right = x - 2 * PTAP_GAP
+    right_edge = array_right + PTAP_GAP + 0.5
 
     node_points = [{group: [] for group in GROUPS} for _ in range(LEVELS)]
     line_points = {"T": [EDGE], "Q": [EDGE]}
@@ -117,10 +114,10 @@ def palwell_trim():
 
     for plate_x, owners in plates:
         right = plate_x + plate_width(len(owners), FINGER_W)
-        rect(cell, THICK_OXIDE, plate_x - OXIDE_SIDE, base - OXIDE_END, right + OXIDE_SIDE, top + OXIDE_END)
+        plate_oxide(cell, plate_x, base, right, top)
 
     # ptaps between the plates and at both ends, each down to VSS
-    ptaps = [array_x - PLATE_TIE] + [plate_x + plate_width(len(owners), FINGER_W) + PLATE_TIE
+    ptaps = [array_x - PTAP_GAP] + [plate_x + plate_width(len(owners), FINGER_W) + PTAP_GAP
                                     for plate_x, owners in plates]
     for x in ptaps:
         low, _ = tie(cell, x, base, top, substrate=True)
@@ -130,10 +127,10 @@ def palwell_trim():
     # DQ levels 1-4 | DT levels 1-4 and 8-5 | DQ levels 8-5, so the DT stack sits on the DQ centroid
     well_plates = [("DQA", 14, "VBQ"), ("DT", 12, "VBT"), ("DQB", 14, "VBQ")]
     well_right = array_x - WELL_GAP
-    well_width = 2 * TAP_EDGE + 2 * WELL_TIE * len(well_plates) + sum(
+    well_width = 2 * TAP_INSET + 2 * WELL_TIE * len(well_plates) + sum(
         plate_width(strips, DIODE_W) for _, strips, _ in well_plates)
     well_left = well_right - well_width
-    ntaps = [well_left + TAP_EDGE]
+    ntaps = [well_left + TAP_INSET]
     diodes = {}
     for name, strips, gate in well_plates:
         x = ntaps[-1] + WELL_TIE
@@ -148,8 +145,7 @@ def palwell_trim():
     for x in ntaps:
         _, high = tie(cell, x, well_bottom, top, substrate=False)
         column(cell, x, [vdd_mid], start=high)
-    for layer in (NWELL, THICK_OXIDE):
-        rect(cell, layer, well_left, well_bottom - WELL_MARGIN, well_right, top + WELL_MARGIN)
+    well(cell, well_left, well_bottom - WELL_MARGIN, well_right, top + WELL_MARGIN)
 
     # stack nodes on the contact rows, top to bottom: (first strip, last strip, net) in each plate
     chain_a = ["VDD", "DQ1", "DQ2", "DQ3", "DQ4"]
@@ -201,8 +197,7 @@ def palwell_trim():
             label(cell, SWITCH_GATES[name], gate_x, switch_y + DIFFUSION + SWITCH_L / 2, metal=1)
         x = plate["right"] + SWITCH_GAP
     switch_right = x - SWITCH_GAP
-    rect(cell, THICK_OXIDE, switch_left - OXIDE_SIDE, switch_y - OXIDE_END, switch_right + OXIDE_SIDE,
-         switch_y + SWITCH_L + 2 * DIFFUSION + OXIDE_END)
+    plate_oxide(cell, switch_left, switch_y, switch_right, switch_y + SWITCH_L + 2 * DIFFUSION)
     contacts = tie_row(cell, tie_y, switch_left - OXIDE_SIDE, switch_right, substrate=True)
     for x in contacts[::6] + [contacts[-1]]:
         column(cell, x, [vss_mid], start=tie_y)
