@@ -34,9 +34,10 @@ cwlg  VLG   VSS 10f
 cwib  IBIAS VSS 20f
 cwpd  PD    VSS 15f
 * the tap routes also carry the NWell-to-substrate junction of every well on them, which no extraction
-* gives: 16 fF a pair well, and the servo's replica wells on W1P and W1N
+* gives: 16 fF a pair well (40.6 um2), and at the same 0.39 fF/um2 the servo's wells, 286 um2 on W1P and
+* 48 um2 on W1N
 cww2p W2P   VSS 120f
-cww1p W1P   VSS 190f
+cww1p W1P   VSS 230f
 cww0  W0    VSS 120f
 cww1n W1N   VSS 140f
 cww2n W2N   VSS 120f

@@ -10,6 +10,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 BEGIN, END = "<!-- rows: begin -->", "<!-- rows: end -->"
 RESULTS_BEGIN, RESULTS_END = "<!-- results: begin -->", "<!-- results: end -->"
+AREAS_BEGIN, AREAS_END = "<!-- areas: begin -->", "<!-- areas: end -->"
+LEAVES = ["palwell_gm", "palwell_ladder", "palwell_servo", "palwell_bias", "palwell_trim", "palwell_follower",
+          "palwell_cap"]
+CONFIGS = ["palwell", *LEAVES]
 # the README's few rows of the filter, in its order
 RESULTS = {
     "linear_range": "linear range of one transconductor, gm within 10 % of its peak",
@@ -26,10 +30,7 @@ RESULTS = {
     "wakeup_time": "wake-up from PD to a settled 1 kHz tone",
     "overload_recovery": "recovery from VIN held at either rail for 1 ms",
 }
-SOURCES = {
-    "palwell": "extracted palwell_gm, other blocks schematic",
-    "palwell_gm": "extracted palwell_gm alone",
-}
+SOURCES = {"palwell": "every leaf extracted"} | {leaf: f"extracted {leaf} alone" for leaf in LEAVES}
 
 
 class RowsError(Exception):
@@ -145,11 +146,42 @@ def entries(configs, build):
             if row in values:
                 entry["least"], entry["typical"], entry["greatest"] = spread(values[row], spec)
                 entry["unit"] = units[row]
-                entry["source"] = {"model": "model fitted to extracted palwell_gm",
+                entry["source"] = {"model": "model fitted to the extracted leaves",
                                    "rules": "drawn layout"}.get(spec["figure"].split(".")[0], SOURCES[name])
                 entry["status"] = status.get(row, "not judged")
             found.append(entry)
     return found
+
+
+def read_area(path, cell):
+    """The drawn area of a cell, from the figures of its configuration's report.json."""
+    path = Path(path)
+    if not path.is_file():
+        raise RowsError(f"{path}: no such report")
+    try:
+        return float(json.loads(path.read_text())["figures"][f"{cell}.area_um2"])
+    except (KeyError, TypeError, ValueError, json.JSONDecodeError):
+        raise RowsError(f"{path}: no area figure of {cell}") from None
+
+
+def instances(text, cell):
+    """How many times the top netlist instances a cell."""
+    return sum(1 for line in text.splitlines() if line[:1] in ("x", "X") and line.split()[-1] == cell)
+
+
+def areas(build, top):
+    """The datasheet's area table: every leaf, its instances in the top netlist and their sum."""
+    text = Path(top).read_text()
+    lines = ["| Leaf | Drawn area | Instances | Area in the IP |", "|---|---|---|---|"]
+    total = 0.0
+    for leaf in LEAVES:
+        area, count = read_area(Path(build) / leaf / "report.json", leaf), instances(text, leaf)
+        if not count:
+            raise RowsError(f"{top}: no instance of {leaf}")
+        total += area * count
+        lines.append(f"| {leaf} | {area:.1f} um2 | {count} | {area * count:.1f} um2 |")
+    lines.append(f"| whole IP, as the sum of the drawn leaves | | | {total:.1f} um2 |")
+    return lines
 
 
 def table(found):
@@ -178,7 +210,10 @@ def replaced(path, begin, end, lines):
     path = Path(path)
     if not path.is_file():
         raise RowsError(f"{path}: no such file")
-    text = path.read_text()
+    return replaced_text(path.read_text(), begin, end, lines, path)
+
+
+def replaced_text(text, begin, end, lines, path="the text"):
     if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
         raise RowsError(f"{path}: the markers {begin} and {end} must appear once each, in that order")
     head, rest = text.split(begin)
@@ -191,15 +226,18 @@ def main(argv=None):
     parser.add_argument("--build", default=str(ROOT / "build/signoff"))
     parser.add_argument("--sheet", default=str(ROOT / "doc/datasheet.md"))
     parser.add_argument("--readme", default=str(ROOT / "README.md"))
+    parser.add_argument("--top", default=str(ROOT / "cells/palwell.spice"))
     arguments = parser.parse_args(argv)
-    found = entries(["palwell", "palwell_gm"], arguments.build)
+    found = entries(CONFIGS, arguments.build)
     heading = [f"Written by `python3 doc/rows.py` from {arguments.run}.", ""]
     readme = [*heading, *results(found), "",
               "Least and greatest are taken over the corners that a row runs at, its own settings and its mismatch "
-              "samples, and typical is the typical corner. Every figure is simulated on transistors, palwell_gm "
-              "extracted and the other blocks schematic, except the model row. The datasheet gives every row."]
+              "samples, and typical is the typical corner. Every figure is simulated on transistors with every leaf "
+              "extracted, except the model row. The datasheet gives every row."]
+    sheet = replaced(arguments.sheet, BEGIN, END, [*heading, *table(found)])
     texts = {arguments.readme: replaced(arguments.readme, RESULTS_BEGIN, RESULTS_END, readme),
-             arguments.sheet: replaced(arguments.sheet, BEGIN, END, [*heading, *table(found)])}
+             arguments.sheet: replaced_text(sheet, AREAS_BEGIN, AREAS_END,
+                                            [*heading, *areas(arguments.build, arguments.top)], arguments.sheet)}
     for path, text in texts.items():
         Path(path).write_text(text)
 

@@ -94,7 +94,7 @@ def shapes(axis, cell, layers, offset):
 
 def leaves(png=ROOT / "doc/leaves_layout.png"):
     """Every drawn leaf side by side at one scale, bottoms aligned, with its size and area."""
-    figure, axis = plt.subplots(figsize=(11, 5.2), dpi=110)
+    figure, axis = plt.subplots(figsize=(11, 3.4), dpi=110)
     x, top = 0.0, 0.0
     for name in LEAVES:
         cell = gdstk.read_gds(str(ROOT / f"build/gds/{name}.gds")).top_level()[0]
@@ -106,7 +106,7 @@ def leaves(png=ROOT / "doc/leaves_layout.png"):
         x += width + LEAF_GAP
         top = max(top, height)
     axis.set_xlim(-LEAF_GAP / 2, x - LEAF_GAP / 2)
-    axis.set_ylim(-4, top + 22)
+    axis.set_ylim(-4, top + 34)
     axis.set_aspect("equal")
     axis.set_xlabel("x (um)")
     axis.set_ylabel("y (um)")

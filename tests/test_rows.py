@@ -75,23 +75,30 @@ def test_stretch_rows_take_their_status_from_the_notes(tmp_path):
 
 # README AND DATASHEET FROM ONE RUN
 
-def build_of(tmp_path, rows):
-    """A build folder as signoff leaves it, with the given {row: [(where, value)]} for the filter."""
-    for name, values in (("palwell", rows), ("palwell_gm", {"linear_range": [("typical", 190.0)]})):
+AREAS = {leaf: 100.0 * (index + 1) for index, leaf in enumerate(rows.LEAVES)}
+
+
+def build_of(tmp_path, values, areas=AREAS):
+    """A build folder as signoff leaves it, with the given {row: [(where, value)]} for the filter, a linear
+    range for palwell_gm and the given drawn area of every leaf."""
+    config_values = {name: {} for name in rows.CONFIGS} | {"palwell": values}
+    config_values["palwell_gm"] = {"linear_range": [("typical", 190.0)]}
+    for name, found in config_values.items():
         folder = tmp_path / "build" / name
         (folder / "spec").mkdir(parents=True)
         lines = ["row,where,value,unit,netlist"]
-        lines += [f"{row},\"{where}\",{value},u,extracted" for row, pairs in values.items() for where, value in pairs]
+        lines += [f"{row},\"{where}\",{value},u,extracted" for row, pairs in found.items() for where, value in pairs]
         (folder / "spec/values.csv").write_text("\n".join(lines) + "\n")
-        items = ", ".join(f'{{"name": "{row}", "status": "pass"}}' for row in values)
-        (folder / "report.json").write_text(f'{{"checks": {{"spec": {{"items": [{items}]}}}}}}')
+        items = ", ".join(f'{{"name": "{row}", "status": "pass"}}' for row in found)
+        figures = f'{{"{name}.area_um2": {areas[name]}}}' if name in areas else "{}"
+        (folder / "report.json").write_text(f'{{"figures": {figures}, "checks": {{"spec": {{"items": [{items}]}}}}}}')
     return tmp_path / "build"
 
 
 def documents(tmp_path):
     readme, sheet = tmp_path / "README.md", tmp_path / "datasheet.md"
     readme.write_text(f"# Palwell\n\nBefore.\n\n{rows.RESULTS_BEGIN}\nold\n{rows.RESULTS_END}\n\nAfter.\n")
-    sheet.write_text(f"# Datasheet\n\n{rows.BEGIN}\nold\n{rows.END}\n\nRest.\n")
+    sheet.write_text(f"# Datasheet\n\n{rows.BEGIN}\nold\n{rows.END}\n\nRest.\n\n{rows.AREAS_BEGIN}\nold\n{rows.AREAS_END}\n")
     return readme, sheet
 
 
@@ -113,7 +120,7 @@ def test_readme_and_datasheet_come_from_the_same_run(tmp_path):
     assert f"| {rows.RESULTS['thd']} | thd | at most -35 | 5 | 10 | 20 | u | pass |" in text
     assert "| offset | at most 10 | 3 | 3 | 3 | u | pass |" in text
     assert "| linear_range | at least 150 | 190 | 190 | 190 | u | extracted palwell_gm alone | pass |" in sheet.read_text()
-    assert sheet.read_text().endswith("\n\nRest.\n")
+    assert "\n\nRest.\n\n" in sheet.read_text()
 
 
 def test_a_missing_main_row_fails_and_leaves_both_files(tmp_path):
@@ -142,9 +149,10 @@ def test_markers_missing_doubled_or_reversed_fail(tmp_path):
 
 # COMMAND LINE
 
-def run_rows(tmp_path, build, readme, sheet):
+def run_rows(tmp_path, build, readme, sheet, top=ROOT / "cells/palwell.spice"):
     return subprocess.run([sys.executable, str(ROOT / "doc/rows.py"), "the run on commit abc", "--build", str(build),
-                           "--sheet", str(sheet), "--readme", str(readme)], capture_output=True, text=True)
+                           "--sheet", str(sheet), "--readme", str(readme), "--top", str(top)],
+                          capture_output=True, text=True)
 
 
 def test_command_line_writes_both_files_from_a_build_folder(tmp_path):
@@ -152,7 +160,7 @@ def test_command_line_writes_both_files_from_a_build_folder(tmp_path):
     done = run_rows(tmp_path, build_of(tmp_path, every_result()), readme, sheet)
     assert done.returncode == 0, done.stderr
     assert "| power at mid code | power | at most 10 | 5 | 10 | 20 | u | pass |" in readme.read_text()
-    assert "| noise | at most 200 | 5 | 10 | 20 | u | extracted palwell_gm, other blocks schematic | pass |" in sheet.read_text()
+    assert "| noise | at most 200 | 5 | 10 | 20 | u | every leaf extracted | pass |" in sheet.read_text()
 
 
 def test_command_line_fails_plainly_on_a_missing_row_folder_or_marker(tmp_path):
@@ -170,3 +178,40 @@ def test_command_line_fails_plainly_on_a_missing_row_folder_or_marker(tmp_path):
     readme.write_text("# Palwell\n\nNo table yet.\n")
     done = run_rows(tmp_path, build_of(tmp_path / "whole", every_result()), readme, sheet)
     assert done.returncode != 0 and "markers" in done.stderr and sheet.read_text() == before[1]
+
+
+# AREAS
+
+TOP = """.subckt top A B VSS
+xgm1 A B palwell_gm
+xgm2 B A palwell_gm
+xc1  A VSS palwell_cap
+* xc9 A VSS palwell_cap
+xladder A B palwell_ladder
+xservo A palwell_servo
+xbias A palwell_bias
+xtrim A palwell_trim
+xfollow A palwell_follower
+.ends top
+"""
+
+
+def test_area_table_counts_each_leaf_by_its_instances(tmp_path):
+    top = tmp_path / "top.spice"
+    top.write_text(TOP)
+    lines = rows.areas(build_of(tmp_path, every_result()), top)
+    assert "| palwell_gm | 100.0 um2 | 2 | 200.0 um2 |" in lines
+    assert "| palwell_cap | 700.0 um2 | 1 | 700.0 um2 |" in lines
+    assert lines[-1] == "| whole IP, as the sum of the drawn leaves | | | 2900.0 um2 |"
+
+
+def test_area_table_fails_on_a_missing_figure_or_instance(tmp_path):
+    top = tmp_path / "top.spice"
+    top.write_text(TOP.replace("xtrim A palwell_trim\n", ""))
+    with pytest.raises(rows.RowsError, match="no instance of palwell_trim"):
+        rows.areas(build_of(tmp_path, every_result()), top)
+    top.write_text(TOP)
+    areas = dict(AREAS)
+    del areas["palwell_servo"]
+    with pytest.raises(rows.RowsError, match="no area figure of palwell_servo"):
+        rows.areas(build_of(tmp_path / "other", every_result(), areas), top)

@@ -9,10 +9,12 @@ integrator nodes sets the wells. A 5-bit code on pins trims the corner for each 
 powers the filter down, a detector holds the wells at VDD until IBIAS flows, and a clamp
 from the ladder top keeps an input held at a rail from winding up the well bias.
 
-The transconductor core `palwell_gm` is drawn by a gdstk script, and every bench simulates its extraction.
-The other blocks are hand-written netlists with estimated wire loads. The datasheet, `doc/datasheet.md`,
+Every leaf of the filter (the transconductor core `palwell_gm`, the ladder, servo, bias, trim, output
+follower and the 5 pF capacitor) is drawn by a short gdstk script, signed off alone by a configuration of its
+own, and simulated from its extraction by every bench of the filter. The datasheet, `doc/datasheet.md`,
 gives the pins, the subcircuit to instantiate, every row of the specification over the corners, the figures
-a user looks for beyond the rows, the behavioural model, the modes (power-down, wake-up, power-up and overload) and layout.
+a user looks for beyond the rows, the behavioural model, the modes (power-down, wake-up, power-up and overload) and layout,
+with the area of every leaf and of the whole IP as their sum.
 
 ## Block diagram
 
@@ -62,11 +64,11 @@ Least and greatest are taken over the corners that a row runs at, its own settin
 
 ```
 make filter    # the whole filter at the typical corner: 1 kHz and 20 kHz response, trim code and corner
-make test      # unit tests, then signoff run on both configurations in signoff/, then the pending list
+make test      # unit tests, then signoff run on every configuration in signoff/, then the pending list
 ```
 
 Both set up their own Python environment in `build/` and build the GDS. `make gds` writes
-`build/gds/palwell_gm.gds`, the record targets below write `doc/records/`, `make sizing` remakes the gm/ID
+`build/gds/NAME.gds` for every leaf, `make extracted` the reduced extractions in `build/reduced/`, the record targets below write `doc/records/`, `make sizing` remakes the gm/ID
 tables in `sizing/tables/`, and `make plots` remakes the plots in `doc/`. `python3 doc/rows.py RUN` rewrites
 the datasheet's row table and the README's results from the reports that `make test` leaves in
 `build/signoff/`.
@@ -98,7 +100,7 @@ joins three of them on the two capacitors. The model has no PD pin and no power-
 clamp, so it stands for the filter in normal operation only.
 
 The `model` bench (`benches/model.py`) fits every parameter at each corner, in the same run, from the
-extracted palwell_gm in its block host: d_k, I_k and w from the gm_dc sweep on VBT and on VBQ, and the
+extracted palwell_gm in its block host of extracted leaves: d_k, I_k and w from the gm_dc sweep on VBT and on VBQ, and the
 capacitances, output conductance and mirror pole from AC runs of the same block. It then compiles the
 model, runs the behavioural and the transistor filter at code 16, and prints `corner_error_pct`, the
 spacing of the fitted offsets over w, and their largest departure from even spacing.
@@ -135,9 +137,9 @@ note in `doc/notes/`.
 ## Tools
 
 The project needs ngspice 45 with the OSDI models of the IHP SG13G2 kit under `PDK_ROOT`, OpenVAF for the
-model, Magic, Netgen and KLayout for the drawn cell, Python 3 with `venv` (gdstk, numpy and pytest come from
+model, Magic, Netgen and KLayout for the drawn leaves, Python 3 with `venv` (gdstk, numpy and pytest come from
 PyPI into `build/venv`, and matplotlib for `make plots`), GNU make, and `signoff`, the sign-off command
-installed on the design machines. `signoff` runs every bench at every corner, checks the drawn cell's DRC,
+installed on the design machines. `signoff` runs every bench at every corner, checks each drawn leaf's DRC,
 LVS and extraction, and holds each figure to the specification. Only a run whose last line reads SIGNOFF
 PASS is signed off. A run whose failures all stand in `signoff/pending` ends in SIGNOFF OPEN.
 
@@ -146,10 +148,10 @@ PASS is signed off. A run whose failures all stand in `signoff/pending` ends in 
 | Path | What it holds |
 |---|---|
 | `cells/` | one hand-written subcircuit a block, and the top level |
-| `layout/` | `palwell_gm.py` (the drawn core), `kit.py` (the layers and rules that the scripts share), `rules.py` (LU.b, wide-line spacing and the extracted coupling), `nets.py` (the pairs traced through the GDS and their separations), `plot.py` |
+| `layout/` | one drawing script a leaf (`palwell_gm.py`, `palwell_ladder.py`, `palwell_servo.py`, `palwell_bias.py`, `palwell_trim.py`, `palwell_follower.py`, `palwell_cap.py`), `kit.py` (the layers and rules that the scripts share), `draw.py` (the drawing primitives they share), `reduce.py` (the reduced extractions that the filter's benches simulate), `rules.py` (LU.b, wide-line spacing and the extracted coupling), `nets.py` (the pairs traced through the GDS and their separations), `plot.py` |
 | `model/` | `palwell_gm.va`, `palwell_filter.spice` and `fit.py` (the fits of the model bench) |
 | `benches/` | ngspice decks, `host.sp` (the filter's host) and `block.sp` (one transconductor's host), `powerdown.sp`, `wakeup.sp` and `overload.sp` (the modes), `trim.py` (code search), `model.py` (model bench), `measure.py` and `datasheet.py` (figures from the decks' tables), `records.py`, `model_records.py`, `crossings.toml` and `datasheet.toml` (records outside CI) |
-| `signoff/` | `palwell.toml` and `palwell_gm.toml`, the locked limits they include, and `pending` |
+| `signoff/` | `palwell.toml` (the filter), one configuration a drawn leaf, the locked limits they include, and `pending` |
 | `sizing/` | `gmid.py` and the tables it generated |
 | `tests/` | unit tests of the measurements, fits and scripts, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | datasheet and its row script `rows.py`, design review, notes on design failures, records, plots and `plots.py` |

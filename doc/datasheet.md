@@ -39,15 +39,18 @@ RTL and goes through no OpenROAD flow.
 | `palwell_bias` | IBIAS diode (VBN) behind the pin's series switch, the follower bias line (VBF), the PD inverter and the release detector (EN) |
 | `palwell_trim` | tail diodes VBT and VBQ with their pull-ups on EN, two equal 5-bit binary DACs from VBN |
 | `palwell_follower` | pMOS source follower, 500 nA, well on its source, VOUT held low in power-down |
-| `palwell` | top level in `cells/palwell.spice`, with the two capacitors and estimated wire loads |
+| `palwell_cap` | one 5 pF cap_cmim, top plate on PLUS, instanced as C1 and C2 |
+| `palwell` | top level in `cells/palwell.spice`, with estimated loads for the routes between leaves |
+
+Every leaf is drawn by its own script in `layout/` (see Layout).
 
 ## Instance and pins
 
 The filter is the subcircuit `palwell` in `cells/palwell.spice`. That file holds the top level only, so a
-netlist must also include the six leaves `cells/palwell_gm.spice`, `palwell_ladder`, `palwell_servo`,
-`palwell_bias`, `palwell_trim` and `palwell_follower` (one file each in `cells/`). The figures in this
-datasheet simulate palwell_gm from its extracted layout, and the schematic in `cells/palwell_gm.spice` stands
-in for it elsewhere.
+netlist must also include the seven leaves `cells/palwell_gm.spice`, `palwell_ladder`, `palwell_servo`,
+`palwell_bias`, `palwell_trim`, `palwell_follower` and `palwell_cap` (one file each in `cells/`). The rows of
+this datasheet simulate every leaf from its extracted layout, and the schematics in `cells/` stand in for
+them elsewhere.
 
     xfilter vin vout ibias pd trim4 trim3 trim2 trim1 trim0 vdd vss palwell
 
@@ -495,6 +498,43 @@ The behavioural model has no PD pin and holds none of these modes.
 
 ## Layout
 
+Every leaf is drawn by a short gdstk script of its own in `layout/`, and make writes each GDS from source.
+The scripts share the layers and rules of `layout/kit.py` and the drawing primitives of `layout/draw.py`
+(shapes, wires, tie strips, a plate of unit strips under one gate, a row of rhigh or rppd units, a MIM plate
+with its Vmim array, a via stack). Each leaf has a configuration of its own, `signoff/NAME.toml`, which
+includes the locked leaf limits (kind analog, the kit, the three corners) and holds DRC, LVS and a C-only
+extraction, one row on the block alone from a short bench, and the LU.b and wide-line rows of
+`layout/rules.py`. Every resistor array and every device group has a substrate tie beside it.
+
+| Leaf | Matching drawn | Its own row |
+|---|---|---|
+| palwell_gm | see below | linear range, pair separation spread |
+| palwell_ladder | the four string segments as 92 rhigh units of 0.5 x 10 um side by side (23 a segment), two dummies at each end; both 1400 um base resistors of the same unit, 140 each, in three rows about a common centre; the two foot followers as two aligned rows of 30 fingers, each in its own well | largest over least of the four segment drops, at most 1.01 |
+| palwell_servo | 24 wide units in two rows of 12 above and below the unit device, which has a dummy on each side, wells W1P and W1N 1.8 um apart; mirror D O O D D O O D; the 2 pF cap_cmim beside it | replica spacing at balance, 260 to 390 mV |
+| palwell_bias | the IBIAS diode, its VBF copy and the detector sink interleaved in two facing plates on VBN | larger copy error of the two lines, at most 5 % |
+| palwell_trim | five rows, one a series level, each of 155 VBT/VBQ finger pairs (every VBT finger beside its VBQ twin), the branches spread about the array's centre, each row in seven plates with dummies at both ends; the pMOS diodes in one well | largest step away from one LSB, at most 0.5 LSB |
+| palwell_follower | plain; the two VBF segments alternate along one plate | shift OUT - IN, 590 to 780 mV |
+| palwell_cap | one 57.7 um square plate, Vmim over all of it | capacitance, 4.4 to 5.6 pF |
+
+<!-- areas: begin -->
+<!-- areas: end -->
+
+No top-level assembly exists yet, so the IP's area is the sum of its drawn leaves, without the routes
+between them. `doc/leaves_layout.png` shows every leaf at one scale.
+
+### Extraction in the filter's benches
+
+The filter's configuration gives every leaf its layout, so every bench simulates the extraction. palwell_gm
+and palwell_cap are simulated as Magic extracts them. The other five are reduced first by `make extracted`
+(`layout/reduce.py`), as `doc/notes/extracted-netlist-size.md` explains: parallel fingers and resistor units
+in series are merged as LVS merges them, and the capacitors are kept. The loads left in `cells/palwell.spice`
+are estimates for the routes between leaves, and on the taps the NWell junctions of the wells, which no
+extraction gives. Three wells inside leaves have no junction in the benches for that reason: the two foot
+follower wells of the ladder (508 um2 each, on their own sources FA and FB, which the followers drive) and
+the follower's well on VOUT, next to its 2 pF load.
+
+### palwell_gm
+
 `palwell_gm` is drawn by `layout/palwell_gm.py` with pair devices of 2/10 um, one gate each. Constants at
 the top of the script set the width, the gate length and whether two gates sit in series in one Activ strip.
 The cell is 64.5 x 42.6 um.
@@ -560,6 +600,7 @@ with palwell_gm extracted.
 | ![THD against frequency](thd_frequency.png) | THD of the behavioural filter against frequency at 300 mVpp, from the same record and marked in the same way |
 | ![trim table](trim_table.png) | corner of the behavioural filter at every code and corner, from `doc/records/model_trim_table.csv`, with the transistor points as crosses |
 | ![layout](palwell_gm_layout.png) | the drawn palwell_gm |
+| ![leaves](leaves_layout.png) | every drawn leaf at one scale |
 
 ## Not met and not run
 
