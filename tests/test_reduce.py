@@ -12,7 +12,7 @@ import reduce  # noqa: E402
 
 def merged_devices(text):
     return {line.split()[0]: line.split() for line in reduce.rewrite(text).splitlines()
-            if line[:1] in "XCR"}
+            if line[:1] in ("X", "C", "R")}
 
 
 def parameters(words):
