@@ -6,10 +6,9 @@
 * A cascoded pMOS mirror from VDD feeds the pin, so an opened pin runs into the mirror's compliance.
 RPT  ptat 0 1 tc1=3.3317e-3
 * the reference sink gives way as its node nears ground, so a supply ramp from zero does not drive it
-* below ground. With 1 pF on its node, the 1 ms supply ramps of the response and wakeup benches stopped on
-* a time step too small there once every leaf was extracted; 10 pF lags IBIAS by about 5 us
+* below ground
 BIB  ibd 0 I=100n*v(ptat)*tanh(v(ibd)/0.2)
-CIBD ibd 0 10p
+CIBD ibd 0 1p
 XMDA ibc ibc vdd vdd sg13_hv_pmos w=20u l=10u ng=4
 XMDB ibd ibd ibc vdd sg13_hv_pmos w=20u l=10u ng=4
 XMOA ibo ibc vdd vdd sg13_hv_pmos w=20u l=10u ng=4

@@ -31,7 +31,9 @@ alterparam ramp=1m
 alterparam ttone=2m
 reset
 save $figures
-tran 0.5u 4.5m 0 1u
+* trapezoidal, at most 0.2 us a step: with gear the release stopped on a time step too small at some corners
+option method=trap
+tran 0.5u 4.5m 0 0.2u
 wrdata response_slow.dat all
 .endc
 .end

@@ -38,7 +38,9 @@ alterparam tbias=1u
 alterparam ramp=1m
 reset
 save v(vdd) $pairs
-tran 0.5u 1.5m 0 1u
+* trapezoidal, at most 0.2 us a step: with gear the release stopped on a time step too small at some corners
+option method=trap
+tran 0.5u 1.5m 0 0.2u
 wrdata wakeup_together.dat all
 .endc
 .end
