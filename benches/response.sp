@@ -31,9 +31,8 @@ alterparam ramp=1m
 alterparam ttone=2m
 reset
 save $figures
-* trapezoidal, at most 0.2 us a step: with gear the release stopped on a time step too small at some corners
-option method=trap
-tran 0.5u 4.5m 0 0.2u
+* at most 0.5 us a step: with 1 us the release stopped on a time step too small at typical
+tran 0.5u 4.5m 0 0.5u
 wrdata response_slow.dat all
 .endc
 .end

@@ -624,8 +624,15 @@ with palwell_gm extracted.
   code but with a step per code 7 to 10 % too large near 5 kHz.
 - Noise comes from `.noise` alone. The model holds no noise, so its spectrum record shows only the numerical
   floor of the deck.
-- Only palwell_gm is drawn. The other blocks are schematics with estimated wire loads, and there is no
-  layout of the whole filter.
+- Every leaf is drawn, but there is no layout of the whole filter. The area is the sum of the leaves, the
+  routes between leaves are estimated loads in `cells/palwell.spice`, and the NWell junctions of the foot
+  follower wells (FA, FB) and of the output follower's well are in no bench.
+- Each leaf's own configuration runs its one row at the three corners with no mismatch, and its bench holds
+  the leaf alone with ideal or copied bias. palwell_servo's dummies beside the unit device and the wide units
+  have their gates on IN (OUTF), and Magic gives one of them the Metal1 area of that net as junction (about
+  16 fF on OUTF at typical, which is not there in silicon); the benches keep it.
+- The two supply-ramp runs of the response and wakeup benches use the trapezoidal method at most 0.2 us a
+  step, and every other run gear (`doc/notes/supply-ramp-timestep.md`).
 - Mismatch runs use 30 fixed-seed samples: the offset row at typical, and the linear range at typical and
   slow_cold. The mode benches have no mismatch run.
 - No resistive output load was simulated.

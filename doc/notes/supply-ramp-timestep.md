@@ -18,15 +18,18 @@ solver and the bench's source. Each line gives the cases run and where each stop
 | 10 pF in place of 1 pF on ibd | response typical ran; wakeup slow_cold stopped at 0.733 ms |
 | 100 pF on ibd | wakeup slow_cold stopped at 0.669 ms |
 | itl4 = 100, alone and with reltol = 1e-3; maxord = 2; trtol = 7; abstol = 1e-11; vntol = 1e-5 | wakeup slow_cold stopped at 0.733 or 0.770 ms |
-| gmin = 1e-11 | ran at response fast_hot and slow_cold; stopped at wakeup typical, slow_cold and fast_hot and response typical |
-| at most 0.5 us a step | ran at typical and fast_hot and at response slow_cold; wakeup slow_cold stopped at 0.770 ms |
-| at most 0.5 us a step and gmin = 1e-11 | response slow_cold stopped at 0.770 ms |
+| gmin = 1e-11 | ran at response fast_hot and slow_cold; stopped at wakeup typical, slow_cold and fast_hot and at response typical |
+| at most 0.5 us a step | ran at every corner of the response bench and at wakeup typical and fast_hot; wakeup slow_cold stopped at 0.770 ms |
+| at most 0.5 us a step and gmin = 1e-11 | ran at wakeup slow_cold; response slow_cold stopped at 0.770 ms |
 | at most 0.2 us a step | wakeup slow_cold stopped at 0.770 ms |
-| the reference sink's tanh(V/0.05 V) or tanh(V/0.1 V) in place of tanh(V/0.2 V) | both fast_hot runs stopped near 0.47 ms |
-| 1 pF on the IBIAS pin | wakeup and response fast_hot stopped near 0.50 ms |
+| the reference sink's tanh(V/0.05 V) | ran at typical and at wakeup slow_cold; both fast_hot runs stopped near 0.47 ms |
+| the reference sink's tanh(V/0.1 V) | ran at response typical; wakeup typical and slow_cold and both fast_hot runs stopped |
+| 1 pF on the IBIAS pin | ran at typical; wakeup slow_cold stopped at 0.778 ms, both fast_hot runs near 0.50 ms |
 | trapezoidal, at most 0.5 us a step | wakeup slow_cold stopped at 0.770 ms |
-| trapezoidal, at most 0.2 us a step | ran at every corner of both benches |
+| trapezoidal, at most 0.2 us a step | ran at every corner of the wakeup bench and at response typical and fast_hot; response slow_cold was stopped after 20 min, too long for CI |
 
-Fix: the two ramp runs, and only they, use the trapezoidal method with at most 0.2 us a step. The circuit,
-the source and every other run are unchanged, with gear as before. The cost is time: the wakeup bench's
-ramp run took 499 s at slow_cold in the copies, against about 170 s before.
+Fix: the response bench's ramp run takes at most 0.5 us a step, and the wakeup bench's ramp run uses the
+trapezoidal method with at most 0.2 us a step, in place of gear at 1 us. Each was run at the three corners
+with `signoff sim` or a copy of its deck before it was kept. The circuit, the source and every other run
+are unchanged. The cost is time: in the copies the wakeup ramp run took 499 s at slow_cold, and in `signoff
+sim` the response ramp run took 8.8 min at slow_cold.
