@@ -631,8 +631,9 @@ with palwell_gm extracted.
   the leaf alone with ideal or copied bias. palwell_servo's dummies beside the unit device and the wide units
   have their gates on IN (OUTF), and Magic gives one of them the Metal1 area of that net as junction (about
   16 fF on OUTF at typical, which is not there in silicon); the benches keep it.
-- The two supply-ramp runs of the response and wakeup benches use the trapezoidal method at most 0.2 us a
-  step, and every other run gear (`doc/notes/supply-ramp-timestep.md`).
+- The supply-ramp run of the wakeup bench uses the trapezoidal method at most 0.2 us a step, and that of the
+  response bench gear at most 0.5 us a step; every other run uses gear at most 1 us a step
+  (`doc/notes/supply-ramp-timestep.md`).
 - Mismatch runs use 30 fixed-seed samples: the offset row at typical, and the linear range at typical and
   slow_cold. The mode benches have no mismatch run.
 - No resistive output load was simulated.

@@ -2,8 +2,8 @@
 
 With every leaf simulated from its extraction, the runs in which VDD and IBIAS ramp together over 1 ms
 stopped with ngspice's "Timestep too small ... trouble with node ibd": the response bench at typical
-(0.637 ms) and the wakeup bench at typical and slow_cold (0.637 and 0.733 ms) in the CI-style run of commit
-1221656. Node ibd is the reference of the benches' IBIAS mirror in `benches/host.sp`. The tables of a copy of
+(0.637 ms) and the wakeup bench at typical and slow_cold (0.637 and 0.770 ms), in `signoff run
+signoff/palwell.toml` on commit 1221656. Node ibd is the reference of the benches' IBIAS mirror in `benches/host.sp`. The tables of a copy of
 the slow_cold deck show the moment. The release detector's DET falls through the first inverter's threshold
 with VDD near 2.2 V, DETB and DETC switch, and the tails and the ladder start. The runs with IBIAS 200 us after
 VDD did not stop. With the schematics of the leaves in place of their extractions, the same deck ran to its
