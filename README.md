@@ -111,12 +111,10 @@ Records too long for CI are make targets that write to `doc/records/`, failures 
 commit and run folders:
 
 - `make crossings` runs gm_dc, pairs, dac, servo, step, thd and well_hf once at ss 0 C 3.0 V bcs, ss 70 C
-  3.0 V wcs, ff 70 C 3.0 V bcs, ff 0 C 3.6 V wcs and tt 0 C, palwell_gm extracted and the other blocks
-  schematic (commit 3e995e9). All 35 runs gave figures, and every binding row and every row of the project
-  holds at every crossing. The stretch linear range is missed at the cold ones (187.7 to 193.3 mV). THD at
-  ss, 70 C, 3.0 V and bcs is -55.2 dBc, against -60.2 to -63.1 dBc at the other hot crossings, because the
-  top tap W2P reaches 2.871 V there, which leaves the top mirror 129 mV where it needs about 0.15 V, and the
-  tap span W2P - W2N moves by 1.1 % over the tone.
+  3.0 V wcs, ff 70 C 3.0 V bcs, ff 0 C 3.6 V wcs and tt 0 C, with every leaf extracted (commit d07ec1d).
+  All 35 runs gave figures, and every binding row and every row of the project holds at every crossing. The
+  stretch linear range is missed at the cold ones (187.7 to 193.3 mV). THD is -58.7 dBc at ss, 70 C, 3.0 V
+  and wcs, the worst crossing, against -61.4 to -64.2 dBc at the other four.
 - `make trim-ends` runs gm_dc at codes 0 and 31 at the three corners (commit bd62909, palwell_gm extracted,
   the other blocks schematic). The linear range holds at both ends: 184.5 mV at code 0 and 197.0 mV at code
   31 at slow_cold, and 195.7 to 234.9 mV elsewhere.
