@@ -39,25 +39,25 @@ with the area of every leaf and of the whole IP as their sum.
 ## Results
 
 <!-- results: begin -->
-Written by `python3 doc/rows.py` from the clean-clone run of .ci/run on commit b969314 on 2026-12-24.
+Written by `python3 doc/rows.py` from the clean-clone run of .ci/run on commit 3f155f2 on 2026-12-25.
 
 | Figure | Row | Limit | Least | Typical | Greatest | Unit | Status |
 |---|---|---|---|---|---|---|---|
 | linear range of one transconductor, gm within 10 % of its peak | linear_range | at least 150 | 193.3 | 206.8 | 228.6 | mV | pass |
-| THD at 300 mVpp and 1 kHz | thd | at most -35 | -65.63 | -63.11 | -61.69 | dBc | pass |
-| -3 dB corner error from 5 kHz after trim, 3.0 to 3.6 V | corner_supply | at most 3 | 0.505 | 0.505 | 0.774 | % | pass |
-| -3 dB corner error after trim, 0 and 70 C | corner_temperature | at most 10 | 1.039 | 1.039 | 1.369 | % | pass |
-| 20 kHz tone rejected against 1 kHz, mid code | function_typical | 22 to 26 | 25.3 | 25.3 | 25.3 | dB | pass |
-| input-referred noise, 10 Hz to 5 kHz | noise | at most 200 | 86.38 | 87.1 | 89.68 | uV | pass |
-| input offset sigma, 30 samples | offset | at most 10 | 4.617 | 4.617 | 4.617 | mV | pass |
+| THD at 300 mVpp and 1 kHz | thd | at most -35 | -65.54 | -62.96 | -61.5 | dBc | pass |
+| -3 dB corner error from 5 kHz after trim, 3.0 to 3.6 V | corner_supply | at most 3 | 0.253 | 0.498 | 0.498 | % | pass |
+| -3 dB corner error after trim, 0 and 70 C | corner_temperature | at most 10 | 0.69 | 1.026 | 1.026 | % | pass |
+| 20 kHz tone rejected against 1 kHz, mid code | function_typical | 22 to 26 | 25.35 | 25.43 | 25.43 | dB | pass |
+| input-referred noise, 10 Hz to 5 kHz | noise | at most 200 | 87.14 | 87.74 | 90.14 | uV | pass |
+| input offset sigma, 30 samples | offset | at most 10 | 5.174 | 5.174 | 5.174 | mV | pass |
 | power at mid code | power | at most 10 | 4.763 | 4.763 | 4.763 | uW | pass |
-| overshoot of a 20 mV step | stability | at most 10 | 4.38 | 4.38 | 4.42 | % | pass |
-| behavioural model against the transistors, -3 dB corner | model_corner | at most 3 | 0.671 | 0.744 | 0.744 | % | pass |
-| supply current with PD high | standby | at most 10 | 0.039 | 0.072 | 0.268 | nA | pass |
-| wake-up from PD to a settled 1 kHz tone | wakeup_time | at most 1000 | 207.2 | 288.4 | 288.4 | us | pass |
-| recovery from VIN held at either rail for 1 ms | overload_recovery | at most 500 | 247.8 | 404.6 | 452.5 | us | pass |
+| overshoot of a 20 mV step | stability | at most 10 | 4.32 | 4.32 | 4.37 | % | pass |
+| behavioural model against the transistors, -3 dB corner | model_corner | at most 3 | 0.738 | 0.89 | 0.929 | % | pass |
+| supply current with PD high | standby | at most 10 | 0.091 | 0.146 | 0.287 | nA | pass |
+| wake-up from PD to a settled 1 kHz tone | wakeup_time | at most 1000 | 217.5 | 308.3 | 308.3 | us | pass |
+| recovery from VIN held at either rail for 1 ms | overload_recovery | at most 500 | 247.9 | 405.1 | 450.7 | us | pass |
 
-Least and greatest are taken over the corners that a row runs at, its own settings and its mismatch samples, and typical is the typical corner. Every figure is simulated on transistors, palwell_gm extracted and the other blocks schematic, except the model row. The datasheet gives every row.
+Least and greatest are taken over the corners that a row runs at, its own settings and its mismatch samples, and typical is the typical corner. Every figure is simulated on transistors with every leaf extracted, except the model row. The datasheet gives every row.
 <!-- results: end -->
 
 ## Use
@@ -75,16 +75,16 @@ the datasheet's row table and the README's results from the reports that `make t
 
 ## Status
 
-The last full check is one run of `.ci/run` with an empty HOME on a clean clone of commit b969314 on
-2026-12-24, which took 28.6 min on 8 cores. `signoff run signoff/palwell.toml` ended in SIGNOFF PASS, with
-all 37 rows met at their corners, among them the seven rows of power-down, wake-up, power-up and overload,
-and all three planted circuit faults caught; `signoff run signoff/palwell_gm.toml` ended in SIGNOFF PASS,
-with DRC, LVS, extraction, its 5 spec items and the layout fault. pytest passed 193 cases. The results
-table names that run. The commits after it change no cell (`doc/notes/mode-benches.md`); a second
-clean-clone run, on c7da708 on 2026-12-25, took 20.6 min (the filter's rows 919 s, its faults 281 s),
-ended in SIGNOFF PASS on both configurations and gave the same figures in every row. The linear range
-in the worst of 30 mismatch samples is 167.9 mV at slow_cold, and the model's corner agrees with the
-transistors within 0.67 to 0.74 %.
+The last full check is one run of `.ci/run` with an empty HOME on a clean clone of commit 3f155f2 on
+2026-12-25, which took 32.1 min on 8 cores. `signoff run` ended in SIGNOFF PASS on all eight
+configurations. `signoff/palwell.toml` met all 37 rows at their corners with every leaf simulated from its
+extraction and caught all three planted circuit faults, and each of the seven leaf configurations passed
+DRC, LVS, extraction and its own rows, with the layout faults of palwell_gm and palwell_ladder caught.
+pytest passed 212 cases. The results table names that run. The run is 2.1 min over the 30 minutes aimed at:
+the filter's rows took 1436 s, of which the response and wakeup benches at slow_cold ran 1070 s and 1014 s,
+each started about 5 min in, and its faults 291 s. Their supply-ramp runs now take smaller time steps
+(`doc/notes/supply-ramp-timestep.md`). The drawn leaves add up to 46276 um2, as the datasheet's Layout
+section gives them.
 
 One stretch row is missed: the linear range of ±200 mV, whose best figure is 193.3 mV at slow_cold after the
 recorded attempts. It is in `signoff/pending`, with the fourth-order version palwell4, which is planned and not built. The datasheet lists what else is not met or not

@@ -5,8 +5,8 @@ in the vibration channel of a MEMS sensor chip. It is built on IHP SG13G2 and ru
 to 70 C. A 5-bit code sets every tail current within 0.75 to 1.25 of nominal, so one code chosen at 27 C
 and 3.3 V brings the corner to 5 kHz for each process corner.
 
-The filter is meant for large inputs: 300 mVpp at 1 kHz gives -61.7 to -65.6 dBc of THD over the corners
-(CI run on b969314 below, palwell_gm extracted). Each transconductor sums
+The filter is meant for large inputs: 300 mVpp at 1 kHz gives -61.5 to -65.5 dBc of THD over the corners
+(CI run on 3f155f2 below, every leaf extracted). Each transconductor sums
 five sg13_hv_pmos differential pairs whose input offsets come from their wells rather than from W/L scaling
 (back-gate linearization). Every pair device sits in its own NWell, and a servoed rhigh ladder, which follows
 the mean of the two integrator nodes, sets the five well voltages. The design holds no logic, so it has no
@@ -123,72 +123,88 @@ wcs) and fast_hot (ff, 3.6 V, 70 C, bcs). Rows with their own settings add 3.0 V
 ## Specification rows
 
 Every figure in the table comes from one run of `.ci/run` with an empty HOME on a clean clone of commit
-b969314 on 2026-12-24, which took 28.6 min on 8 cores. `signoff run` ended in SIGNOFF PASS on both
-configurations: `signoff/palwell.toml` (the filter, 37 of 37 rows, all three planted circuit faults caught)
-and `signoff/palwell_gm.toml` (the drawn core alone, with DRC, LVS and extraction). The commits after it
-change no cell: they list the longest runs' rows first and give the DAC bench more operating-point guesses,
-to leave CI more room under 30 minutes (`doc/notes/mode-benches.md`). A second clean-clone run, on
-c7da708 on 2026-12-25, took 20.6 min, ended in SIGNOFF PASS on both configurations and gave the same
-figures in every row. Every bench of the filter simulates palwell_gm
-from its extracted layout and the other blocks from their schematics with estimated wire loads. Least and
+3f155f2 on 2026-12-25, which took 32.1 min on 8 cores. `signoff run` ended in SIGNOFF PASS on all eight
+configurations: `signoff/palwell.toml` (the filter, 37 of 37 rows, all three planted circuit faults
+caught) and the seven leaf configurations, each with DRC, LVS, a C-only extraction and its own rows (the
+layout faults of palwell_gm and palwell_ladder caught). Every bench of the filter simulates every leaf from
+its extracted layout: palwell_gm and palwell_cap as Magic extracts them and the other five reduced (see
+Layout). Least and
 greatest are taken over the three corners, the row's own settings, the runs of a bench that runs several
 times and, for a mismatch row, its 30 samples. Typical is the typical corner at the row's own settings,
 the worst against the limit where a bench runs several times there, and is left blank for a mismatch row.
 The status is the one that `signoff` gave.
 
 <!-- rows: begin -->
-Written by `python3 doc/rows.py` from the clean-clone run of .ci/run on commit b969314 on 2026-12-24.
+Written by `python3 doc/rows.py` from the clean-clone run of .ci/run on commit 3f155f2 on 2026-12-25.
 
 | Row | Limit | Least | Typical | Greatest | Unit | From | Status |
 |---|---|---|---|---|---|---|---|
-| linear_range | at least 150 | 193.3 | 206.8 | 228.6 | mV | extracted palwell_gm, other blocks schematic | pass |
-| linear_range_stretch | at least 200 (stretch) | 193.3 | 206.8 | 228.6 | mV | extracted palwell_gm, other blocks schematic | missed (stretch) |
-| thd | at most -35 | -65.63 | -63.11 | -61.69 | dBc | extracted palwell_gm, other blocks schematic | pass |
-| thd_stretch | at most -40 (stretch) | -65.63 | -63.11 | -61.69 | dBc | extracted palwell_gm, other blocks schematic | met (stretch) |
-| well_bias | at least 0 | 230.4 | 272.5 | 337.4 | mV | extracted palwell_gm, other blocks schematic | pass |
-| corner_supply | at most 3 | 0.505 | 0.505 | 0.774 | % | extracted palwell_gm, other blocks schematic | pass |
-| corner_temperature | at most 10 | 1.039 | 1.039 | 1.369 | % | extracted palwell_gm, other blocks schematic | pass |
-| corner_untrimmed | none (stretch) | 2.617 | 2.617 | 12.4 | % | extracted palwell_gm, other blocks schematic | measured (stretch) |
-| noise | at most 200 | 86.38 | 87.1 | 89.68 | uV | extracted palwell_gm, other blocks schematic | pass |
-| offset | at most 10 | 4.617 | 4.617 | 4.617 | mV | extracted palwell_gm, other blocks schematic | pass |
-| power | at most 10 | 4.763 | 4.763 | 4.763 | uW | extracted palwell_gm, other blocks schematic | pass |
-| model_corner | at most 3 | 0.671 | 0.744 | 0.744 | % | model fitted to extracted palwell_gm | pass |
-| function | at least 18 | 22.85 | 25.3 | 27.65 | dB | extracted palwell_gm, other blocks schematic | pass |
-| function_typical | 22 to 26 | 25.3 | 25.3 | 25.3 | dB | extracted palwell_gm, other blocks schematic | pass |
-| stability | at most 10 | 4.38 | 4.38 | 4.42 | % | extracted palwell_gm, other blocks schematic | pass |
-| servo_stability | at most 10 | 0 | 0 | 0 | % | extracted palwell_gm, other blocks schematic | pass |
-| wakeup_time | at most 1000 | 207.2 | 288.4 | 288.4 | us | extracted palwell_gm, other blocks schematic | pass |
-| wakeup_well_bias | at least 0 | 230.4 | 272.5 | 337.4 | mV | extracted palwell_gm, other blocks schematic | pass |
-| powerup_well_bias | at least 0 | 35 | 53.9 | 237.7 | mV | extracted palwell_gm, other blocks schematic | pass |
-| well_bias_hf | at least 0 | 143.8 | 181.7 | 247.1 | mV | extracted palwell_gm, other blocks schematic | pass |
-| well_bias_hf_hot_low_supply | at least 0 | 203.8 | 221.6 | 247 | mV | extracted palwell_gm, other blocks schematic | pass |
-| well_bias_hf_top_code | at least 0 | 143.1 | 183.7 | 250.9 | mV | extracted palwell_gm, other blocks schematic | pass |
-| overload_recovery | at most 500 | 247.8 | 404.6 | 452.5 | us | extracted palwell_gm, other blocks schematic | pass |
-| overload_well_bias | at least 0 | 154.7 | 179.9 | 337.4 | mV | extracted palwell_gm, other blocks schematic | pass |
-| trim_low_end | 0.734 to 0.766 | 0.7423 | 0.7427 | 0.7435 |  | extracted palwell_gm, other blocks schematic | pass |
-| trim_high_end | 1.234 to 1.266 | 1.24 | 1.242 | 1.242 |  | extracted palwell_gm, other blocks schematic | pass |
-| trim_weights | at most 10 | 0.082 | 0.082 | 0.1223 | % | extracted palwell_gm, other blocks schematic | pass |
-| trim_monotonic | at least 0.5 | 0.9937 | 0.9938 | 0.9986 |  | extracted palwell_gm, other blocks schematic | pass |
-| trim_ratio | at most 2 | 0.2228 | 0.5538 | 0.7399 | % | extracted palwell_gm, other blocks schematic | pass |
-| thd_hot_low_supply | at most -35 | -61.98 | -61.17 | -59.27 | dBc | extracted palwell_gm, other blocks schematic | pass |
-| thd_hot_low_supply_stretch | at most -40 (stretch) | -61.98 | -61.17 | -59.27 | dBc | extracted palwell_gm, other blocks schematic | met (stretch) |
-| well_bias_hot_low_supply | at least 0 | 294.4 | 314.1 | 337.1 | mV | extracted palwell_gm, other blocks schematic | pass |
-| linear_range_mismatch | at least 150 | 167.9 |  | 225.7 | mV | extracted palwell_gm, other blocks schematic | pass |
-| servo_range | 0.6 to 1.4 | 0.862 | 0.921 | 1.062 | V | extracted palwell_gm, other blocks schematic | pass |
-| pair_spacing | 1.2 to 1.5 | 1.367 | 1.377 | 1.378 |  | extracted palwell_gm, other blocks schematic | pass |
-| pair_spacing_spread | at most 10 | 2.945 | 3.058 | 3.464 | % | extracted palwell_gm, other blocks schematic | pass |
-| rhigh_noise | at least 5 | 9.779 | 11.1 | 12.21 | uV | extracted palwell_gm, other blocks schematic | pass |
-| model_offset_spread | at most 10 | 0.73 | 0.83 | 1 | % | model fitted to extracted palwell_gm | pass |
-| model_spacing | 1.2 to 1.5 | 1.282 | 1.308 | 1.313 |  | model fitted to extracted palwell_gm | pass |
-| standby | at most 10 | 0.039 | 0.072 | 0.268 | nA | extracted palwell_gm, other blocks schematic | pass |
-| standby_well_bias | at least 0 | 1462 | 1697 | 1953 | mV | extracted palwell_gm, other blocks schematic | pass |
+| linear_range | at least 150 | 193.3 | 206.8 | 228.6 | mV | every leaf extracted | pass |
+| linear_range_stretch | at least 200 (stretch) | 193.3 | 206.8 | 228.6 | mV | every leaf extracted | missed (stretch) |
+| thd | at most -35 | -65.54 | -62.96 | -61.5 | dBc | every leaf extracted | pass |
+| thd_stretch | at most -40 (stretch) | -65.54 | -62.96 | -61.5 | dBc | every leaf extracted | met (stretch) |
+| well_bias | at least 0 | 230.2 | 272.3 | 337.2 | mV | every leaf extracted | pass |
+| corner_supply | at most 3 | 0.253 | 0.498 | 0.498 | % | every leaf extracted | pass |
+| corner_temperature | at most 10 | 0.69 | 1.026 | 1.026 | % | every leaf extracted | pass |
+| corner_untrimmed | none (stretch) | 3.304 | 3.304 | 12.94 | % | every leaf extracted | measured (stretch) |
+| noise | at most 200 | 87.14 | 87.74 | 90.14 | uV | every leaf extracted | pass |
+| offset | at most 10 | 5.174 | 5.174 | 5.174 | mV | every leaf extracted | pass |
+| power | at most 10 | 4.763 | 4.763 | 4.763 | uW | every leaf extracted | pass |
+| model_corner | at most 3 | 0.738 | 0.89 | 0.929 | % | model fitted to the extracted leaves | pass |
+| function | at least 18 | 22.87 | 25.35 | 27.81 | dB | every leaf extracted | pass |
+| function_typical | 22 to 26 | 25.35 | 25.43 | 25.43 | dB | every leaf extracted | pass |
+| stability | at most 10 | 4.32 | 4.32 | 4.37 | % | every leaf extracted | pass |
+| servo_stability | at most 10 | 0 | 0 | 0 | % | every leaf extracted | pass |
+| wakeup_time | at most 1000 | 217.5 | 308.3 | 308.3 | us | every leaf extracted | pass |
+| wakeup_well_bias | at least 0 | 230.2 | 272.3 | 334.1 | mV | every leaf extracted | pass |
+| powerup_well_bias | at least 0 | 31.9 | 48.1 | 212.5 | mV | every leaf extracted | pass |
+| well_bias_hf | at least 0 | 143.1 | 180.9 | 247 | mV | every leaf extracted | pass |
+| well_bias_hf_hot_low_supply | at least 0 | 203.2 | 220.9 | 246.9 | mV | every leaf extracted | pass |
+| well_bias_hf_top_code | at least 0 | 142.1 | 182.7 | 250 | mV | every leaf extracted | pass |
+| overload_recovery | at most 500 | 247.9 | 405.1 | 450.7 | us | every leaf extracted | pass |
+| overload_well_bias | at least 0 | 153.8 | 178.5 | 337.2 | mV | every leaf extracted | pass |
+| trim_low_end | 0.734 to 0.766 | 0.7423 | 0.7427 | 0.7435 |  | every leaf extracted | pass |
+| trim_high_end | 1.234 to 1.266 | 1.24 | 1.242 | 1.242 |  | every leaf extracted | pass |
+| trim_weights | at most 10 | 0.0891 | 0.0891 | 0.1223 | % | every leaf extracted | pass |
+| trim_monotonic | at least 0.5 | 0.9937 | 0.9938 | 0.9986 |  | every leaf extracted | pass |
+| trim_ratio | at most 2 | 0.2228 | 0.5535 | 0.7399 | % | every leaf extracted | pass |
+| thd_hot_low_supply | at most -35 | -61.4 | -60.66 | -58.68 | dBc | every leaf extracted | pass |
+| thd_hot_low_supply_stretch | at most -40 (stretch) | -61.4 | -60.66 | -58.68 | dBc | every leaf extracted | met (stretch) |
+| well_bias_hot_low_supply | at least 0 | 294.2 | 313.9 | 336.9 | mV | every leaf extracted | pass |
+| linear_range_mismatch | at least 150 | 159.6 |  | 220.6 | mV | every leaf extracted | pass |
+| servo_range | 0.6 to 1.4 | 0.862 | 0.921 | 1.062 | V | every leaf extracted | pass |
+| pair_spacing | 1.2 to 1.5 | 1.367 | 1.377 | 1.378 |  | every leaf extracted | pass |
+| pair_spacing_spread | at most 10 | 2.945 | 3.058 | 3.464 | % | every leaf extracted | pass |
+| rhigh_noise | at least 5 | 9.779 | 11.1 | 12.21 | uV | every leaf extracted | pass |
+| model_offset_spread | at most 10 | 0.73 | 0.83 | 1 | % | model fitted to the extracted leaves | pass |
+| model_spacing | 1.2 to 1.5 | 1.282 | 1.308 | 1.313 |  | model fitted to the extracted leaves | pass |
+| standby | at most 10 | 0.091 | 0.146 | 0.287 | nA | every leaf extracted | pass |
+| standby_well_bias | at least 0 | 1420 | 1653 | 1943 | mV | every leaf extracted | pass |
 | linear_range | at least 150 | 193.3 | 206.8 | 228.6 | mV | extracted palwell_gm alone | pass |
 | latchup_tie_distance | at most 20 | 4.6 | 4.6 | 4.6 | um | drawn layout | pass |
 | wide_line_space | at least 1 | 1.25 | 1.25 | 1.25 |  | drawn layout | pass |
 | pair_separation_spread | at most 0.1 | 0 | 0 | 0 | um | drawn layout | pass |
+| string_segment_ratio | at most 1.01 | 1 | 1 | 1 |  | extracted palwell_ladder alone | pass |
+| latchup_tie_distance | at most 20 | 12.13 | 12.13 | 12.13 | um | drawn layout | pass |
+| wide_line_space | at least 1 | 1.25 | 1.25 | 1.25 |  | drawn layout | pass |
+| replica_spacing | 260 to 390 | 270.1 | 304.8 | 357.8 | mV | extracted palwell_servo alone | pass |
+| latchup_tie_distance | at most 20 | 7.1 | 7.1 | 7.1 | um | drawn layout | pass |
+| wide_line_space | at least 1 | 1.25 | 1.25 | 1.25 |  | drawn layout | pass |
+| line_copy_error | at most 5 | 2.435 | 2.839 | 3.192 | % | extracted palwell_bias alone | pass |
+| latchup_tie_distance | at most 20 | 11.8 | 11.8 | 11.8 | um | drawn layout | pass |
+| wide_line_space | at least 1 | 3 | 3 | 3 |  | drawn layout | pass |
+| trim_dnl | at most 0.5 | 0.002801 | 0.006317 | 0.006829 | LSB | extracted palwell_trim alone | pass |
+| latchup_tie_distance | at most 20 | 18.85 | 18.85 | 18.85 | um | drawn layout | pass |
+| wide_line_space | at least 1 | 3 | 3 | 3 |  | drawn layout | pass |
+| follower_shift | 590 to 780 | 593.5 | 688.2 | 766 | mV | extracted palwell_follower alone | pass |
+| latchup_tie_distance | at most 20 | 2.35 | 2.35 | 2.35 | um | drawn layout | pass |
+| wide_line_space | at least 1 | 1.917 | 1.917 | 1.917 |  | drawn layout | pass |
+| capacitance | 4.4 to 5.6 | 4.517 | 5.016 | 5.515 | pF | extracted palwell_cap alone | pass |
+| wide_line_space | at least 1 | 3 | 3 | 3 |  | drawn layout | pass |
 <!-- rows: end -->
 
-In the run on b969314 the trim bench chose code 18 at typical, 25 at slow_cold and 10 at fast_hot. The
+In the run on 3f155f2 the trim bench chose code 18 at typical, 26 at slow_cold and 11 at fast_hot (18, 25
+and 10 on b969314, before the leaves were drawn). The
 rejection rows hold after either power-up order, which give the same figure. The planted faults are caught:
 a wrong bit weight in the trim DAC by `trim_weights`, two well taps of one pair swapped in schematic and
 layout alike by `model_offset_spread`, a ladder foot follower's drain switch left out by `standby`, and a
@@ -470,26 +486,27 @@ last 0.5 ms of its 1 ms segment.
 
 ### Figures
 
-Every figure below comes from the clean-clone run of `.ci/run` on commit b969314 on 2026-12-24 (palwell_gm
-extracted, the other blocks schematic, mid code, no mismatch), read from each run's `post.log`. Where a
+Every figure below comes from the clean-clone run of `.ci/run` on commit 3f155f2 on 2026-12-25 (every leaf
+extracted, mid code, no mismatch), read from each run's `post.log`. Where a
 bench prints a figure once per run, the cell gives each run in the bench's order.
 
 | Figure | Runs | typical | slow_cold | fast_hot | Row |
 |---|---|---|---|---|---|
-| current from VDD and IBIAS with PD high, nA | V1 and OUTF from 0, 0.9 V, VDD - 1 V | 0.047, 0.065, 0.072 | 0.039, 0.044, 0.061 | 0.246, 0.268, 0.268 | standby, at most 10 |
-| least pair reverse bias with PD high, mV | the same | 1733.5, 1697.2, 1708.6 | 1494.6, 1462.2, 1463.6 | 1952.8, 1918.0, 1942.5 | standby_well_bias, at least 0 |
-| wake-up time, us | PD falling, tone running | 288.4 | 207.2 | 265.3 | wakeup_time, at most 1000 |
-| least pair reverse bias from PD falling, mV | the same | 272.5 | 230.4 | 337.4 | wakeup_well_bias, at least 0 |
-| least pair reverse bias from VDD at 3.0 V, mV | IBIAS 200 us late; both ramped over 1 ms | 53.9, 120.5 | 67.5, 129.9 | 35.0, 237.7 | powerup_well_bias, at least 0 |
-| the response bench's `powerup_margin_mv`, mV | IBIAS 200 us late; both ramped over 1 ms | 4.2, 130.3 | 3.9, 150.1 | 4.8, 245.9 | none (datasheet) |
-| recovery time, us | release from VDD; from VSS | 263.9, 404.6 | 278.9, 452.5 | 247.8, 321.4 | overload_recovery, at most 500 |
-| least pair reverse bias from 100 us after release, mV | the same | 272.5, 179.9 | 230.4, 154.7 | 337.4, 233.0 | overload_well_bias, at least 0 |
-| peak ladder current after release, nA | the same | 256.7, 208.4 | 183.7, 140.8 | 414.6, 355.3 | none (printed) |
-| peak W1P - W1N after release, mV | the same | 352.7, 309.6 | 311.5, 280.5 | 409.9, 359.0 | none (printed) |
-| settled W1P - W1N, mV | the same | 304.1, 304.1 | 269.5, 269.5 | 358.3, 358.2 | none (printed) |
+| current from VDD and IBIAS with PD high, nA | V1 and OUTF from 0, 0.9 V, VDD - 1 V | 0.121, 0.139, 0.146 | 0.091, 0.097, 0.113 | 0.264, 0.287, 0.287 | standby, at most 10 |
+| least pair reverse bias with PD high, mV | the same | 1727.6, 1678.5, 1652.7 | 1487.3, 1443.0, 1419.5 | 1942.9, 1894.3, 1870.5 | standby_well_bias, at least 0 |
+| wake-up time, us | PD falling, tone running | 308.3 | 217.5 | 280.8 | wakeup_time, at most 1000 |
+| least pair reverse bias from PD falling, mV | the same | 272.3 | 230.2 | 334.1 | wakeup_well_bias, at least 0 |
+| least pair reverse bias from VDD at 3.0 V, mV | IBIAS 200 us late; both ramped over 1 ms | 48.1, 104.9 | 58.4, 134.1 | 31.9, 212.5 | powerup_well_bias, at least 0 |
+| the response bench's `powerup_margin_mv`, mV | IBIAS 200 us late; both ramped over 1 ms | 10.5, 114.6 | 10.3, 149.2 | 12.2, 220.3 | none (datasheet) |
+| recovery time, us | release from VDD; from VSS | 264.2, 405.1 | 277.5, 450.7 | 247.9, 322.3 | overload_recovery, at most 500 |
+| least pair reverse bias from 100 us after release, mV | the same | 272.3, 178.5 | 230.2, 153.8 | 337.2, 228.8 | overload_well_bias, at least 0 |
+| peak string span W2P - W2N after release, mV | the same | 700.2, 620.3 | 618.8, 557.3 | 814.4, 718.2 | none (printed) |
+| peak W1P - W1N after release, mV | the same | 350.4, 310.2 | 309.5, 279.1 | 407.5, 359.1 | none (printed) |
+| settled W1P - W1N, mV | the same | 304.1, 304.1 | 269.4, 269.4 | 358.2, 358.2 | none (printed) |
 
-The least reverse bias of the response bench's power-up is at the follower's drain (VOUT) in the run with
-IBIAS late, 3.9 mV at slow_cold, and at gm1's pair source SM2 against W2N in the run with both ramped. The
+The least reverse bias of the response bench's power-up is 10.3 to 12.2 mV in the run with IBIAS late.
+In that run the bench's IBIAS mirror lets some 50 nA into the pin while VDD rises, so the release detector
+lets go before IBIAS arrives and the wells sit near 1.3 V until it does. The
 least margin of the wakeup and overload benches from 100 us after release, and with the tone running, is
 the same figure as the well_bias row at each corner: the tone's own peak sets it. The modes were run at the
 three corners only, at the mid code, and with no mismatch.
@@ -517,6 +534,18 @@ extraction, one row on the block alone from a short bench, and the LU.b and wide
 | palwell_cap | one 57.7 um square plate, Vmim over all of it | capacitance, 4.4 to 5.6 pF |
 
 <!-- areas: begin -->
+Written by `python3 doc/rows.py` from the clean-clone run of .ci/run on commit 3f155f2 on 2026-12-25.
+
+| Leaf | Drawn area | Instances | Area in the IP |
+|---|---|---|---|
+| palwell_gm | 2748.5 um2 | 3 | 8245.4 um2 |
+| palwell_ladder | 9164.5 um2 | 1 | 9164.5 um2 |
+| palwell_servo | 2590.5 um2 | 1 | 2590.5 um2 |
+| palwell_bias | 2686.5 um2 | 1 | 2686.5 um2 |
+| palwell_trim | 16193.4 um2 | 1 | 16193.4 um2 |
+| palwell_follower | 457.0 um2 | 1 | 457.0 um2 |
+| palwell_cap | 3469.2 um2 | 2 | 6938.4 um2 |
+| whole IP, as the sum of the drawn leaves | | | 46275.7 um2 |
 <!-- areas: end -->
 
 No top-level assembly exists yet, so the IP's area is the sum of its drawn leaves, without the routes
@@ -607,8 +636,9 @@ with palwell_gm extracted.
 - The stretch linear range of ±200 mV is missed at slow_cold. The best figure is 193.3 mV there, after the
   recorded attempts (`doc/notes/gm-tilt-common-mode.md` and `doc/notes/linear-range-mismatch.md`). The remaining tilt of gm comes from the servo
   replica on OUTF. The stretch row gates nothing and is printed in every run.
-- The linear range in the mismatch run is 167.9 mV in the worst of 30 samples at slow_cold and 180.4 mV at
-  typical (the run on b969314). Mismatch is not run at fast_hot, where the nominal range is widest.
+- The linear range in the mismatch run is 159.6 mV in the worst of 30 samples (the run on 3f155f2, with the
+  bias, trim, ladder and servo of the block host extracted, sample 17 at slow_cold; 167.9 mV with them as
+  schematics on b969314). Mismatch is not run at fast_hot, where the nominal range is widest.
 - The mode rows were run at the three corners only, at the mid code, with no mismatch, and not at the
   crossings of `make crossings`. An IBIAS that arrives before VDD from another supply was not simulated: the
   benches' bias mirror runs from VDD.
