@@ -82,7 +82,7 @@ extraction and caught all three planted circuit faults, and each of the seven le
 DRC, LVS, extraction and its own rows, with the layout faults of palwell_gm and palwell_ladder caught.
 pytest passed 212 cases. The results table names that run. The run is 2.1 min over the 30 minutes aimed at:
 the filter's rows took 1436 s, of which the response and wakeup benches at slow_cold ran 1070 s and 1014 s,
-each started about 5 min in, and its faults 291 s. Their supply-ramp runs now take smaller time steps
+started 5 and 7 min in, and its faults 291 s. Their supply-ramp runs now take smaller time steps
 (`doc/notes/supply-ramp-timestep.md`). The drawn leaves add up to 46276 um2, as the datasheet's Layout
 section gives them.
 
