@@ -6,8 +6,8 @@ Palwell is an analog IP block for IHP SG13G2: a trimmed second-order Butterworth
 sums five sg13_hv_pmos differential pairs whose input offsets come from their own wells (back-gate
 linearization). Each device sits in its own NWell, and a servoed rhigh ladder that follows the mean of the two
 integrator nodes sets the wells. A 5-bit code on pins trims the corner for each process corner. A PD pin
-powers the filter down, a detector holds the wells at VDD until IBIAS flows, and a clamp
-from the ladder top keeps an input held at a rail from winding up the well bias.
+powers the filter down, a detector holds the wells at VDD until IBIAS flows, for a supply ramp of 20 us or
+slower, and a clamp from the ladder top keeps an input held at a rail from winding up the well bias.
 
 Every leaf of the filter (the transconductor core `palwell_gm`, the ladder, servo, bias, trim, output
 follower and the 5 pF capacitor) is drawn by a short gdstk script, signed off alone by a configuration of its
@@ -59,6 +59,8 @@ Written by `python3 doc/rows.py` from the clean-clone run of .ci/run on commit 3
 
 Least and greatest are taken over the corners that a row runs at, its own settings and its mismatch samples, and typical is the typical corner. Every figure is simulated on transistors with every leaf extracted, except the model row. The datasheet gives every row.
 <!-- results: end -->
+
+The wake-up and overload figures are for one phase of the tone at release.
 
 ## Use
 

@@ -109,6 +109,7 @@ small at IBIAS.
 | Condition | Value |
 |---|---|
 | supply | 3.0 to 3.6 V |
+| supply ramp | 20 us or slower from 0 V; a 2 us ramp forward-biases pair junctions while VDD rises |
 | temperature | 0 to 70 C |
 | input common mode | 0.9 V |
 | input amplitude | up to 300 mVpp for the THD row, 1.5 Vpp in the model records |
@@ -459,15 +460,18 @@ when the pin opens.
 
 DET, in the bias cell, is coupled to VDD by 0.1 pF, so it rises with VDD at power-up, and PD holds it at VDD.
 Only a VBN copy discharges it, so EN (DET inverted) stays low, holding the wells at VDD, until IBIAS flows
-into the VBN diode. With no IBIAS the tails carry only leakage, and their sources stay below the wells. The plan's release at 60 % of the ladder current could not be built,
+into the VBN diode. With no IBIAS the tails carry only leakage, and their sources stay below the wells for a
+VDD ramp of 20 us or slower. A 2 us ramp forward-biases the outer pairs' source-well junctions while VDD
+rises, because only W2P is pulled to VDD and the other taps follow it down the string. The plan's release at
+60 % of the ladder current could not be built,
 because ngspice found no operating point with EN inside the servo's loop (`doc/notes/bias-detector.md`). DC
 sweeps of IBIAS show that the tails and the ladder, both VBN copies, keep the pair margin at or above 0 from
 10 % of IBIAS up with VLG at 0, at slow_cold and fast_hot.
 
 The wakeup bench lets PD fall after 0.3 ms high, with a 300 mVpp, 1 kHz tone running, and takes the wake-up
 time from PD falling until the output stays within 1 % of the amplitude of the tone fitted over the last
-0.5 ms. It then powers up with IBIAS 200 us after VDD, and with VDD and IBIAS ramped together over 1 ms,
-and gives the least pair junction margin from VDD at 3.0 V on. The response bench keeps its own two power-up
+0.5 ms. It then powers up with IBIAS 200 us after a 20 us VDD ramp, and with VDD and IBIAS ramped together
+over 1 ms, and gives the least pair junction margin from VDD at 3.0 V on. The response bench keeps its own two power-up
 orders and prints `powerup_margin_mv` over every junction from VDD at 3.0 V to the start of its tones.
 
 ### Overload
@@ -484,6 +488,9 @@ The overload bench holds VIN at VDD for 1 ms, releases it into the tone, holds i
 it again. The recovery time runs from each release until VOUT stays within 1 mV of the tone fitted over the
 last 0.5 ms of its 1 ms segment.
 
+The wake-up and recovery times depend on the tone's phase when PD falls or VIN is released. The figures
+are for release at 0.4 ms (wake-up) and at 1.2 and 3.2 ms (overload), and other phases can take longer.
+
 ### Figures
 
 Every figure below comes from the clean-clone run of `.ci/run` on commit 3f155f2 on 2026-12-25 (every leaf
@@ -496,7 +503,7 @@ bench prints a figure once per run, the cell gives each run in the bench's order
 | least pair reverse bias with PD high, mV | the same | 1727.6, 1678.5, 1652.7 | 1487.3, 1443.0, 1419.5 | 1942.9, 1894.3, 1870.5 | standby_well_bias, at least 0 |
 | wake-up time, us | PD falling, tone running | 308.3 | 217.5 | 280.8 | wakeup_time, at most 1000 |
 | least pair reverse bias from PD falling, mV | the same | 272.3 | 230.2 | 334.1 | wakeup_well_bias, at least 0 |
-| least pair reverse bias from VDD at 3.0 V, mV | IBIAS 200 us late; both ramped over 1 ms | 48.1, 104.9 | 58.4, 134.1 | 31.9, 212.5 | powerup_well_bias, at least 0 |
+| least pair reverse bias from VDD at 3.0 V, mV | IBIAS 200 us after a 20 us VDD ramp; both ramped over 1 ms | 48.1, 104.9 | 58.4, 134.1 | 31.9, 212.5 | powerup_well_bias, at least 0 |
 | the response bench's `powerup_margin_mv`, mV | IBIAS 200 us late; both ramped over 1 ms | 10.5, 114.6 | 10.3, 149.2 | 12.2, 220.3 | none (datasheet) |
 | recovery time, us | release from VDD; from VSS | 264.2, 405.1 | 277.5, 450.7 | 247.9, 322.3 | overload_recovery, at most 500 |
 | least pair reverse bias from 100 us after release, mV | the same | 272.3, 178.5 | 230.2, 153.8 | 337.2, 228.8 | overload_well_bias, at least 0 |
